@@ -1,0 +1,40 @@
+# Sialia-Ramp build
+
+# The machine's default PDK is another kit, so this one is fixed here.
+PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK PDK_ROOT
+
+LEAVES := mirror_array ramp_source bias_gen ramp_cap comparator
+NETLISTS := $(LEAVES:%=build/cells/%.spice)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem, so give it one.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+.PHONY: all netlists clean
+
+-include mk/*.mk
+
+# Tests and sign-off
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/sialia_ramp.toml
+
+# One conversion of the whole circuit at the typical corner
+conversion: all
+	signoff sim signoff/sialia_ramp.toml conversion --corner tt
+
+.PHONY: test conversion

@@ -1,0 +1,60 @@
+Sialia-Ramp ramp source output resistance over the ramp
+.include $ROOT/benches/fixture.sp
+vinput vin_source 0 0.3
+
+* core without capacitor and comparator, vg tied to iref
+xmirror vdda iref d_ref d_ramp mirror_array
+xsource d_ref d_ramp vb2 iref ramp ramp_source
+xbias vdda vssa iref vb2 vbp_comp bias_gen
+
+* ramp node forced, loaded by the comparator's input gate through its own bench
+vramp ramp 0 dc 0.1 ac 1
+
+* gmin well below the 1e-15 S that 15 GOhm could notice
+.options gmin=1e-18 reltol=1e-7 abstol=1e-16
+
+.control
+set num_threads=1
+let points = 46
+let vramp_values = vector(points) * 0.01 + 0.1
+let rout_ac = vector(points)
+let rout_formula = vector(points)
+let index = 0
+while index < points
+  let vnow = vramp_values[index]
+  alter vramp dc = $&vnow
+  op
+  let gds1 = @n.xmirror.xm1a.nsg13_lv_pmos[gds] + @n.xmirror.xm1b.nsg13_lv_pmos[gds]
+  let ro1 = 1 / gds1
+  let ro2 = 1 / @n.xsource.xm2.nsg13_lv_pmos[gds]
+  let gm2 = @n.xsource.xm2.nsg13_lv_pmos[gm]
+  let rout_formula[index] = ro1 + ro2 + gm2 * ro1 * ro2
+
+  * saturation margins at the top of the ramp
+  let vsd1 = v(vdda) - v(d_ramp)
+  let vsd2 = v(d_ramp) - v(ramp)
+  let m1_margin = vsd1 - @n.xmirror.xm1a.nsg13_lv_pmos[vdss]
+  let m2_margin = vsd2 - @n.xsource.xm2.nsg13_lv_pmos[vdss]
+  let m1_margin_mv = m1_margin * 1e3
+  let m2_margin_mv = m2_margin * 1e3
+  set m1_margin_text = $&m1_margin_mv
+  set m2_margin_text = $&m2_margin_mv
+  ac lin 1 1 1
+  let rout_ac[index] = -1 / real(i(vramp))
+  destroy all
+  let index = index + 1
+end
+let rout_ac_gohm = rout_ac / 1e9
+let rout_formula_gohm = rout_formula / 1e9
+let disagreement = 100 * abs(rout_formula - rout_ac) / rout_ac
+let rout_min_gohm = vecmin(rout_ac_gohm)
+let rout_formula_min_gohm = vecmin(rout_formula_gohm)
+let rout_disagreement_pct = vecmax(disagreement)
+print vramp_values rout_ac_gohm rout_formula_gohm disagreement
+echo rout_min_gohm = $&rout_min_gohm
+echo rout_formula_min_gohm = $&rout_formula_min_gohm
+echo rout_disagreement_pct = $&rout_disagreement_pct
+echo m1_margin_055_mv = $m1_margin_text
+echo m2_margin_055_mv = $m2_margin_text
+.endc
+.end

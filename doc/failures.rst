@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each entry is a failure we met while building the design, with its cause and the fix.
+
+Netlists with missing devices
+-----------------------------
+
+The first xschem netlists held ``IS MISSING`` comments in place of every kit device. The
+machine's default ``PDK`` variable names another kit, so xschem read the wrong rc file and
+found no IHP symbols. The Makefile now fixes ``PDK`` to ihp-sg13g2 and fails on a netlist
+that has a missing device or no subcircuit.
+
+Ramp released above the INL window
+----------------------------------
+
+With the start level at 0.1 V the ramp is released about 0.2 mV above it, so it never
+crosses 0.1 V after release and the INL measurement refused the waveform. The ramp_inl
+bench now starts the ramp at 0.09 V, which also keeps the release transient out of the
+0.1 to 0.5 V window.
+
+Mirror error of -200 %
+----------------------
+
+The first mirror bench read the ramp current with the wrong sign. Current flows from the
+ramp node into the forcing source, so ``i(vramp)`` is positive; the bench now uses it as it
+is.
+
+Output resistance loop stopped
+------------------------------
+
+The rout bench named the .ac plot as ``ac1`` to free it, which only holds for the first
+point. It now frees every plot but the constants after each point with ``destroy all``.
+
+Comparator offset of +1.5 mV
+----------------------------
+
+The first comparator had a weak second stage, and with the NMOS load's output conductance
+holding the first-stage gain near 20, the second stage's error reached the input as
++1.5 mV at tt and +2.2 mV at ss_cold. M5 is now a copy of the mirror diode M3 carrying half
+the tail current, so it sinks exactly the load current at the first stage's balance point.
+
+Comparator offset drifting over corners
+---------------------------------------
+
+A short M5 against the 1 um mirror moved the offset by about 1 mV over the corners,
+because short and long NMOS thresholds move differently with process and temperature. M5
+now has M3's width and nearly its length (1.1 um against 1 um).
+
+Inverter threshold at half supply
+---------------------------------
+
+With the output inverter switching near vdd/2, M5's drain sat far from M3's at the trip and
+drain-induced barrier lowering made the offset follow the supply. A weak PMOS (0.15/2) and a
+strong NMOS (0.5/0.13) move the threshold to about 0.4 V, close to M3's drain.
+
+Comparator current above budget
+-------------------------------
+
+The vbp_comp unit carries about 123 nA at tt rather than 100 nA, because MN3 in bias_gen
+runs at about 0.8 V of drain voltage against MN1's 0.22 V. With a 14-unit tail and a 7-unit
+load the comparator drew 2.6 uA after the trip. We went to 10 and 5 units, which gives
+1.9 uA.
+
+One transient per ngspice process with d_cosim
+----------------------------------------------
+
+Icarus cannot start twice in one process, so a second ``tran`` (with or without ``reset``)
+left the d_cosim instance with no ports and frozen outputs, with only a warning. The
+conversion bench therefore runs its four conversions in one transient, in 30 us slots, and
+steps vin while the ramp is held in reset.
+
+Code read on the done edge
+--------------------------
+
+done and code change on the same clock edge, so a code read at done's crossing caught one
+bit half way. The benches read the code half a clock (50 ns) after done rises.
+
+Icarus and ``$isunknown`` on a concatenation
+--------------------------------------------
+
+In Icarus 13, ``$isunknown`` on a concatenation of three or more operands returns 1 even
+when every bit is known. A reset check must test each output on its own, or assign the
+concatenation to a wire first.
