@@ -7,10 +7,10 @@ xmirror vdda iref d_ref d_ramp mirror_array
 xsource d_ref d_ramp vb2 iref ramp ramp_source
 xbias vdda vssa iref vb2 vbp_comp bias_gen
 
-* ramp node forced, loaded by the comparator's input gate through its own bench
+* ramp node forced, AC drive for the impedance
 vramp ramp 0 dc 0.1 ac 1
 
-* gmin well below the 1e-15 S that 15 GOhm could notice
+* gmin far below the 67 pS of a 15 GOhm node
 .options gmin=1e-18 reltol=1e-7 abstol=1e-16
 
 .control

@@ -64,7 +64,7 @@ the schematic.
    * - R6
      - unproven
      - Whether a dozen whole-circuit transients fit CI's 30 minutes was not shown.
-     - One ss_cold conversion deck was timed before the others were written.
+     - The ss_cold conversion deck was the first whole-circuit run, and it was timed.
      - The conversion bench at ss_cold, four conversions in one transient.
      - 4 min 35 s of CPU on one thread at ss_cold (about 6 min at tt), so the whole-circuit benches fit CI.
    * - S1

@@ -23,8 +23,8 @@ Mirror error of -200 %
 ----------------------
 
 The first mirror bench read the ramp current with the wrong sign. Current flows from the
-ramp node into the forcing source, so ``i(vramp)`` is positive; the bench now uses it as it
-is.
+ramp node into the forcing source, so ``i(vramp)`` is positive, and the bench now takes it
+as it is.
 
 Output resistance loop stopped
 ------------------------------
