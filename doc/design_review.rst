@@ -74,6 +74,6 @@ the schematic.
        blocks would go unseen.
      - One drawn core cell that places and wires the four blocks, signed off as kind
        analog, with rout and ramp_inl on its extracted netlist.
-     - Not built yet. Listed in signoff/pending as layout_core, and the two rows stand
-       there as judged on the schematic.
+     - Not built yet. Listed in signoff/pending as layout_core, and as
+       extracted_core_rows for the two rows judged on the schematic meanwhile.
      - Open.

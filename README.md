@@ -61,7 +61,7 @@ and the specification holds them to ideal at tt only. The stretch row for the ou
 resistance, at least 50 GOhm, is met at every corner on the schematic.
 
 The ramp source's output resistance and the ramp INL are binding on the extracted core. They
-are judged on the schematic here and stay listed in signoff/pending until the core is drawn.
+are judged on the schematic here, and signoff/pending says so until the core is drawn.
 
 ## Use
 
