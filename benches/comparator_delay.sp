@@ -14,7 +14,7 @@ rreset reset_source rst_ramp 200
 * kit standard cell input
 cload comp 0 5f
 
-* The ramp node is near 15 GOhm, so the default gmin (1 TOhm) would bend the ramp.
+* The ramp node sees 50 to 100 GOhm, so the default gmin (1 TOhm) would bend the ramp.
 .options gmin=1e-15 reltol=1e-5 method=gear
 
 .control

@@ -1,13 +1,5 @@
 Sialia-Ramp whole-circuit conversions of 0.100, 0.125, 0.150 and 0.175 V
-.include $ROOT/benches/fixture.sp
-.include $ROOT/benches/clock.sp
-.include $ROOT/benches/logic.sp
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/cells/adc_core.spice
-.include $ROOT/cells/sialia_ramp.spice
-
-xadc vdda vddd vssa iref vin vstart clk_in clk rst_ramp_logic comp_logic sialia_ramp
-cdone done 0 5f
+.include $ROOT/benches/whole_circuit.sp
 
 * Conversion slots
 * d_cosim runs once a process, so one transient holds all four conversions. Each slot is 30 us:
@@ -15,12 +7,8 @@ cdone done 0 5f
 * and the ramp is released 32 clocks later with 26 us left for the trip.
 vinput vin_source 0 pwl(0 0.100 0.1u 0.100 0.11u 0.100 30.1u 0.100 30.11u 0.125
 + 60.1u 0.125 60.11u 0.150 90.1u 0.150 90.11u 0.175)
-vresetn rst_n_source 0 pwl(0 0 250n 0 251n {vddd})
-rresetn rst_n_source rst_n 1k
 vstartpulse start_source 0 pulse(0 {vddd} 0.45u 1n 1n 199n 30u)
 rstartpulse start_source start 1k
-
-.options gmin=1e-15 reltol=1e-5 method=gear
 
 .control
 set num_threads=1

@@ -1,21 +1,9 @@
 Sialia-Ramp analog supply power over one conversion of 0.3 V
-.include $ROOT/benches/fixture.sp
-.include $ROOT/benches/clock.sp
-.include $ROOT/benches/logic.sp
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/cells/adc_core.spice
-.include $ROOT/cells/sialia_ramp.spice
-
-xadc vdda vddd vssa iref vin vstart clk_in clk rst_ramp_logic comp_logic sialia_ramp
-cdone done 0 5f
+.include $ROOT/benches/whole_circuit.sp
 
 vinput vin_source 0 0.3
-vresetn rst_n_source 0 pwl(0 0 250n 0 251n {vddd})
-rresetn rst_n_source rst_n 1k
 vstartpulse start_source 0 pwl(0 0 0.45u 0 0.451u {vddd} 0.65u {vddd} 0.651u 0)
 rstartpulse start_source start 1k
-
-.options gmin=1e-15 reltol=1e-5 method=gear
 
 .control
 set num_threads=1
