@@ -2,10 +2,9 @@ Sialia-Ramp ramp current against the reference under mismatch
 .include $ROOT/benches/fixture.sp
 vinput vin_source 0 0.3
 
-* core without capacitor and comparator, vg tied to iref
-xmirror vdda iref d_ref d_ramp mirror_array
-xsource d_ref d_ramp vb2 iref ramp ramp_source
-xbias vdda vssa iref vb2 vbp_comp bias_gen
+* core's current source, without capacitor and comparator
+.include $ROOT/cells/adc_core.spice
+xcurrent vdda vssa iref ramp vbp_comp ramp_current_source
 
 * ramp held at mid-range
 vramp ramp 0 0.3

@@ -2,10 +2,9 @@ Sialia-Ramp ramp source output resistance over the ramp
 .include $ROOT/benches/fixture.sp
 vinput vin_source 0 0.3
 
-* core without capacitor and comparator, vg tied to iref
-xmirror vdda iref d_ref d_ramp mirror_array
-xsource d_ref d_ramp vb2 iref ramp ramp_source
-xbias vdda vssa iref vb2 vbp_comp bias_gen
+* core's current source, without capacitor and comparator
+.include $ROOT/cells/adc_core.spice
+xcurrent vdda vssa iref ramp vbp_comp ramp_current_source
 
 * ramp node forced, AC drive for the impedance
 vramp ramp 0 dc 0.1 ac 1
@@ -24,17 +23,17 @@ while index < points
   let vnow = vramp_values[index]
   alter vramp dc = $&vnow
   op
-  let gds1 = @n.xmirror.xm1a.nsg13_lv_pmos[gds] + @n.xmirror.xm1b.nsg13_lv_pmos[gds]
+  let gds1 = @n.xcurrent.xmirror.xm1a.nsg13_lv_pmos[gds] + @n.xcurrent.xmirror.xm1b.nsg13_lv_pmos[gds]
   let ro1 = 1 / gds1
-  let ro2 = 1 / @n.xsource.xm2.nsg13_lv_pmos[gds]
-  let gm2 = @n.xsource.xm2.nsg13_lv_pmos[gm]
+  let ro2 = 1 / @n.xcurrent.xsource.xm2.nsg13_lv_pmos[gds]
+  let gm2 = @n.xcurrent.xsource.xm2.nsg13_lv_pmos[gm]
   let rout_formula[index] = ro1 + ro2 + gm2 * ro1 * ro2
 
   * saturation margins at the top of the ramp
-  let vsd1 = v(vdda) - v(d_ramp)
-  let vsd2 = v(d_ramp) - v(ramp)
-  let m1_margin = vsd1 - @n.xmirror.xm1a.nsg13_lv_pmos[vdss]
-  let m2_margin = vsd2 - @n.xsource.xm2.nsg13_lv_pmos[vdss]
+  let vsd1 = v(vdda) - v(xcurrent.d_ramp)
+  let vsd2 = v(xcurrent.d_ramp) - v(ramp)
+  let m1_margin = vsd1 - @n.xcurrent.xmirror.xm1a.nsg13_lv_pmos[vdss]
+  let m2_margin = vsd2 - @n.xcurrent.xsource.xm2.nsg13_lv_pmos[vdss]
   let m1_margin_mv = m1_margin * 1e3
   let m2_margin_mv = m2_margin * 1e3
   set m1_margin_text = $&m1_margin_mv

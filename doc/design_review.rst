@@ -75,5 +75,8 @@ the schematic.
      - One drawn core cell that places and wires the four blocks, signed off as kind
        analog, with rout and ramp_inl on its extracted netlist.
      - Not built yet. Listed in signoff/pending as layout_core, and as
-       extracted_core_rows for the two rows judged on the schematic meanwhile.
+       extracted_core_rows for the two rows judged on the schematic meanwhile. On the
+       schematic, rout and mirror already run the core's own ramp_current_source. A
+       scratch copy with vg and vb2 swapped in adc_core gave 61 kOhm in a rout run at tt
+       (`signoff sim`, schematic).
      - Open.
