@@ -2,9 +2,12 @@ Sialia-Ramp ramp current against the reference under mismatch
 .include $ROOT/benches/fixture.sp
 vinput vin_source 0 0.3
 
-* core's current source, without capacitor and comparator
-.include $ROOT/cells/adc_core.spice
-xcurrent vdda vssa iref ramp vbp_comp ramp_current_source
+* Ramp current source, leaves as in ramp_core
+* The specification holds this row on the schematic, so the leaves are placed here and not the
+* drawn ramp_core, whose extraction stands in for it in the other benches.
+xmirror vdda iref d_ref d_ramp mirror_array
+xsource d_ref d_ramp vb2 iref ramp ramp_source
+xbias vdda vssa iref vb2 vbp_comp bias_gen
 
 * ramp held at mid-range
 vramp ramp 0 0.3

@@ -1,0 +1,17 @@
+# Drawn core: one Magic script a block, run from the project's root
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := mirror_array ramp_source bias_gen ramp_cap
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: layout
+layout: build/gds/ramp_core.gds
+
+# Each script saves its cell and the generators' cells under build/layout and writes
+# build/gds/CELL.gds.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/layout build/gds
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+
+build/gds/ramp_core.gds: $(DRAWN:%=build/gds/%.gds)
