@@ -4,30 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {Ramp capacitor: 16 equal cap_cmim units of 32.6 x 32.6 um, 1.6 pF each, 25.6 pF in all
-(28.2 pF at wcs, 23 pF at bcs). Top plates (Metal5 side, PLUS) on ramp.} 0 -260 0 0 0.25 0.25 {}
+T {Ramp capacitor: 20 equal cap_cmim units of 29.16 x 29.16 um, 1.28 pF each, 25.60 pF in all by the kit's model at tt
+(28.2 pF at wcs, 23 pF at bcs). Top plates (TopMetal1 side, PLUS) on ramp, bottom plates on vssa.} 0 -300 0 0 0.25 0.25 {}
+T {The units are drawn as 4 columns by 5 rows. The kit's cap_cmim generator stops at 30 um a side,
+so 16 units of 32.6 um cannot be drawn. m must equal the number of drawn units, since only m
+multiplies in LVS.} 0 -250 0 0 0.25 0.25 {}
 T {Reset switch MS is sized for the reset step, not for settling. 1/0.13 gives about 1.2 kOhm at
 ss_cold with the ramp near 0.1 V, so 100 nA x (Ron + 1 kOhm) stays near 0.2 mV, and its 2 fF of
-gate charge moves the ramp by well under 0.1 LSB at release.} 0 -200 0 0 0.25 0.25 {}
-T {Wire load estimate: 1 fF from each signal net to the substrate.} 0 -120 0 0 0.25 0.25 {}
-C {iopin.sym} -200 -60 0 0 {name=p1 lab=ramp}
-C {iopin.sym} -200 -30 0 0 {name=p2 lab=vstart}
-C {iopin.sym} -200 0 0 0 {name=p3 lab=rst_ramp}
-C {iopin.sym} -200 30 0 0 {name=p4 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CR model=cap_cmim w=32.6e-6 l=32.6e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=ramp}
-C {lab_pin.sym} 100 30 0 0 {name=l2 lab=vssa}
-T {16 units, drawn as a 4 x 4 array} 120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l3 lab=rst_ramp}
-C {lab_pin.sym} 420 -30 0 0 {name=l4 lab=ramp}
-C {lab_pin.sym} 420 0 0 0 {name=l5 lab=vssa}
-C {lab_pin.sym} 420 30 0 0 {name=l6 lab=vstart}
-T {reset switch} 430 10 0 0 0.2 0.2 {}
-C {capa.sym} 100 200 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 100 170 0 0 {name=l7 lab=vstart}
-C {lab_pin.sym} 100 230 0 0 {name=l8 lab=0}
-C {capa.sym} 250 200 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 250 170 0 0 {name=l9 lab=rst_ramp}
-C {lab_pin.sym} 250 230 0 0 {name=l10 lab=0}
-T {wire loads} 90 260 0 0 0.2 0.2 {}
+gate charge moves the ramp by well under 0.1 LSB at release. It stays short, because a longer
+switch costs charge injection that grows as L squared at a fixed Ron.} 0 -190 0 0 0.25 0.25 {}
+C {iopin.sym} 40 -80 0 1 {name=p1 lab=ramp}
+C {iopin.sym} 40 80 0 1 {name=p2 lab=vstart}
+C {ipin.sym} 40 0 0 0 {name=p3 lab=rst_ramp}
+C {iopin.sym} 40 140 0 1 {name=p4 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 0 0 1 {name=l1 lab=vssa}
+T {reset switch} 190 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CR model=cap_cmim w=29.16e-6 l=29.16e-6 m=20 spiceprefix=X}
+T {20 units, 4 x 5} 340 10 0 0 0.2 0.2 {}
+N 40 -80 320 -80 {lab=ramp}
+N 170 -80 170 -30 {lab=ramp}
+N 320 -80 320 -30 {lab=ramp}
+N 40 0 130 0 {lab=rst_ramp}
+N 170 30 170 80 {lab=vstart}
+N 40 80 170 80 {lab=vstart}
+N 320 30 320 140 {lab=vssa}
+N 40 140 320 140 {lab=vssa}
