@@ -29,8 +29,14 @@ clean:
 -include mk/*.mk
 
 # Tests and sign-off
-test: all
+# Our own measurement of LU.b and the wide-metal spacing runs on the drawn core as well as in
+# its cases, since the kit's deck judges LU.b by whole shapes.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+test: all layout
 	tclsh tests/all.tcl
+	$(PYTHON_EXE) meas/layout_rules.py build/gds/ramp_core.gds
+	signoff run signoff/ramp_core.toml
 	signoff run signoff/sialia_ramp.toml
 
 # One conversion of the whole circuit at the typical corner
