@@ -82,3 +82,52 @@ Icarus and ``$isunknown`` on a concatenation
 In Icarus 13, ``$isunknown`` on a concatenation of three or more operands returns 1 even
 when every bit is known. A reset check must test each output on its own, or assign the
 concatenation to a wire first.
+
+MIM units above the generator's limit
+-------------------------------------
+
+The plan drew the ramp capacitor as 16 units of 32.6 um, but the kit's Magic generator
+refuses a cap_cmim side above 30 um. The array is now 20 units of 29.16 um in 4 columns and
+5 rows, 25.60 pF at tt by the kit's model, and the schematic's m follows the drawn count.
+
+Layout scripts drawing over their last run
+------------------------------------------
+
+A script that loads its cell from build/layout read back the cell saved by the run before
+and drew over it, and renaming the generated unit then failed because the name existed.
+Each script now deletes its own .mag files before ``load``.
+
+Instances placed by their bounding box
+--------------------------------------
+
+``getcell`` lines a cell's bounding box up with the box, not its origin, so leaves and the
+reset switch landed 0.4 to 2 um off (the switch's box includes its implants). ramp and
+vstart swapped on the switch and its gate floated. Every placement now uses
+``getcell CELL child 0 0 parent X Y``.
+
+Magic writing cells into the working folder
+-------------------------------------------
+
+``writeall`` saved every cell in the folder Magic ran in, tried to save its empty start-up
+cell, and ``save build/layout/CELL`` put the path into the cell's name in the GDS. The
+scripts now change to build/layout before ``load`` and name the cells that they write.
+
+Generator vias failing M2.d
+---------------------------
+
+The device generators' default vias on source, drain and gate leave Metal2 pads below the
+0.144 um2 minimum area on narrow devices. The scripts set viasrc, viadrn and viagate to 0
+and draw their own 0.4 um vias.
+
+Guard ring failing pSD.j
+------------------------
+
+An NMOS guard ring with the upper gate contact left out put the ring's pSD within 0.30 um of
+the uncontacted gate end. The reset switch has no ring, and its substrate taps sit in the
+vssa rail 4 um away.
+
+Tap contacts failing Cnt.c and Cnt.g2
+-------------------------------------
+
+Painting ``ptapc`` alone leaves too little Activ and pSD around the contacts. The tap area
+``ptap`` is now painted at least 0.15 um beyond its contacts.
