@@ -6,92 +6,166 @@ S {}
 E {}
 T {Two-stage open-loop comparator. The PMOS pair M1 and M2 works into the mirror M3 and M4, M5 is the
 second stage with the current source M6 as its load, and M7 and M8 invert o2 onto out. out rises when
-inp rises above inn. The tail and M6 are units of the 1/2 bias diode on vbp_comp.} 0 -400 0 0 0.25 0.25 {}
-T {On a ramp of 3.9 mV/us the stages follow it almost statically (first-stage gain near 26), so the delay
-is the o1 lag plus the systematic offset. M5 copies M3 and carries half the tail, so at the balance
-level of o1 it sinks exactly the load current at every corner.} 0 -320 0 0 0.25 0.25 {}
-T {Wire load estimate: 1 fF from each signal net to the substrate.} 0 -240 0 0 0.25 0.25 {}
-C {iopin.sym} -200 -60 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -200 -30 0 0 {name=p2 lab=vssa}
-C {iopin.sym} -200 0 0 0 {name=p3 lab=vbp_comp}
-C {iopin.sym} -200 30 0 0 {name=p4 lab=inp}
-C {iopin.sym} -200 60 0 0 {name=p5 lab=inn}
-C {iopin.sym} -200 90 0 0 {name=p6 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MT l=2u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -200 0 0 {name=l1 lab=vbp_comp}
-C {lab_pin.sym} 620 -230 0 0 {name=l2 lab=vdda}
-C {lab_pin.sym} 620 -200 0 0 {name=l3 lab=vdda}
-C {lab_pin.sym} 620 -170 0 0 {name=l4 lab=tail}
-T {tail, 10 units of the bias diode, 1.26 uA at tt (the unit carries 123 nA)} 590 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 50 0 0 {name=M1 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 50 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} 220 20 0 0 {name=l6 lab=tail}
-C {lab_pin.sym} 220 50 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 220 80 0 0 {name=l8 lab=x1}
-T {4/1 in weak inversion (Vsg 0.43 V at ss_cold), so the tail keeps 36 mV
-above its Vdsat with both inputs at 0.5 V. Two fingers halve the drain
-junction on o1. Body on the common source, own n-well.} 190 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 50 0 0 {name=M2 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 50 0 0 {name=l9 lab=inn}
-C {lab_pin.sym} 620 20 0 0 {name=l10 lab=tail}
-C {lab_pin.sym} 620 50 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 620 80 0 0 {name=l12 lab=o1}
-T {equal to M1} 590 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 300 0 0 {name=l13 lab=x1}
-C {lab_pin.sym} 220 270 0 0 {name=l14 lab=x1}
-C {lab_pin.sym} 220 300 0 0 {name=l15 lab=vssa}
-C {lab_pin.sym} 220 330 0 0 {name=l16 lab=vssa}
-T {0.5/1 mirror diode. Its low Vgs (0.32 V at tt) keeps the pair
-saturated with the inputs at 0.1 V, and its narrow drain keeps o1 small.} 190 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 300 0 0 {name=l17 lab=x1}
-C {lab_pin.sym} 620 270 0 0 {name=l18 lab=o1}
-C {lab_pin.sym} 620 300 0 0 {name=l19 lab=vssa}
-C {lab_pin.sym} 620 330 0 0 {name=l20 lab=vssa}
-T {equal to M3} 590 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M5 l=1.1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 300 0 0 {name=l21 lab=o1}
-C {lab_pin.sym} 1020 270 0 0 {name=l22 lab=o2}
-C {lab_pin.sym} 1020 300 0 0 {name=l23 lab=vssa}
-C {lab_pin.sym} 1020 330 0 0 {name=l24 lab=vssa}
-T {M3's width, so it tracks M3 over process and temperature. The
-extra 0.1 um of length makes up for its higher drain voltage at the
-trip, and 0.55 um2 of gate keeps o1 near 7 fF in all.} 990 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 50 0 0 {name=M6 l=2u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 50 0 0 {name=l25 lab=vbp_comp}
-C {lab_pin.sym} 1020 20 0 0 {name=l26 lab=vdda}
-C {lab_pin.sym} 1020 50 0 0 {name=l27 lab=vdda}
-C {lab_pin.sym} 1020 80 0 0 {name=l28 lab=o2}
-T {second-stage load, 5 units, half the tail} 990 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 50 0 0 {name=M7 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 50 0 0 {name=l29 lab=o2}
-C {lab_pin.sym} 1420 20 0 0 {name=l30 lab=vdda}
-C {lab_pin.sym} 1420 50 0 0 {name=l31 lab=vdda}
-C {lab_pin.sym} 1420 80 0 0 {name=l32 lab=out}
-T {weak 0.15/2 pull-up. It holds the crowbar on the slow o2 edge
-to 0.8 uA peak at tt and still lifts 5 fF in about 30 ns.} 1390 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 300 0 0 {name=l33 lab=o2}
-C {lab_pin.sym} 1420 270 0 0 {name=l34 lab=out}
-C {lab_pin.sym} 1420 300 0 0 {name=l35 lab=vssa}
-C {lab_pin.sym} 1420 330 0 0 {name=l36 lab=vssa}
-T {strong 0.5/0.13 pull-down. With M7 it puts the inverter threshold at
-0.37 to 0.42 V over the corners, far below vdd/2, so at the trip M5's
-drain sits near M3's (0.32 V at tt) and the two stay matched.} 1390 350 0 0 0.2 0.2 {}
-C {capa.sym} 200 550 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 200 520 0 0 {name=l37 lab=tail}
-C {lab_pin.sym} 200 580 0 0 {name=l38 lab=0}
-C {capa.sym} 350 550 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 350 520 0 0 {name=l39 lab=x1}
-C {lab_pin.sym} 350 580 0 0 {name=l40 lab=0}
-C {capa.sym} 500 550 0 0 {name=CW3 m=1 value=1f}
-C {lab_pin.sym} 500 520 0 0 {name=l41 lab=o1}
-C {lab_pin.sym} 500 580 0 0 {name=l42 lab=0}
-C {capa.sym} 650 550 0 0 {name=CW4 m=1 value=1f}
-C {lab_pin.sym} 650 520 0 0 {name=l43 lab=o2}
-C {lab_pin.sym} 650 580 0 0 {name=l44 lab=0}
-C {capa.sym} 800 550 0 0 {name=CW5 m=1 value=1f}
-C {lab_pin.sym} 800 520 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 800 580 0 0 {name=l46 lab=0}
-T {wire loads} 190 610 0 0 0.2 0.2 {}
+inp rises above inn. The tail and M6 are units of the 1/2 bias diode on vbp_comp.} 200 -620 0 0 0.25 0.25 {}
+T {The pair and the mirror are sized for an input offset sigma near 0.8 mV at tt (2.4 mV at 3 sigma).
+The mirror's share is set by its gm against the pair's, so its area is large while its W/L stays at 0.5
+for headroom. On a 3.9 mV/us ramp the delay is set by o1 and o2 charging, 130 to 225 ns over the corners.} 200 -540 0 0 0.25 0.25 {}
+N 360 -400 420 -400 {lab=vdda}
+N 420 -400 720 -400 {lab=vdda}
+N 720 -400 920 -400 {lab=vdda}
+N 420 -400 420 -370 {lab=vdda}
+N 420 -370 420 -340 {lab=vdda}
+N 720 -400 720 -370 {lab=vdda}
+N 720 -370 720 -340 {lab=vdda}
+N 920 -400 920 -230 {lab=vdda}
+N 920 -230 920 -200 {lab=vdda}
+N 460 -340 570 -340 {lab=vbp_comp}
+N 570 -340 680 -340 {lab=vbp_comp}
+N 570 -340 570 -290 {lab=vbp_comp}
+N 420 -310 420 -250 {lab=tail}
+N 320 -250 420 -250 {lab=tail}
+N 420 -250 520 -250 {lab=tail}
+N 320 -250 320 -230 {lab=tail}
+N 520 -250 520 -230 {lab=tail}
+N 320 -230 320 -200 {lab=tail}
+N 520 -230 520 -200 {lab=tail}
+N 200 -200 280 -200 {lab=inp}
+N 560 -200 620 -200 {lab=inn}
+N 320 -170 320 -140 {lab=x1}
+N 320 -140 320 -110 {lab=x1}
+N 250 -140 320 -140 {lab=x1}
+N 320 -140 460 -140 {lab=x1}
+N 250 -140 250 -80 {lab=x1}
+N 250 -80 250 0 {lab=x1}
+N 250 0 250 80 {lab=x1}
+N 250 80 250 160 {lab=x1}
+N 250 -80 280 -80 {lab=x1}
+N 250 0 280 0 {lab=x1}
+N 250 80 280 80 {lab=x1}
+N 250 160 280 160 {lab=x1}
+N 460 -140 460 -80 {lab=x1}
+N 460 -80 460 0 {lab=x1}
+N 460 0 460 80 {lab=x1}
+N 460 80 460 160 {lab=x1}
+N 460 -80 480 -80 {lab=x1}
+N 460 0 480 0 {lab=x1}
+N 460 80 480 80 {lab=x1}
+N 460 160 480 160 {lab=x1}
+N 320 -50 320 -30 {lab=s3a}
+N 320 30 320 50 {lab=s3b}
+N 320 110 320 130 {lab=s3c}
+N 320 190 320 230 {lab=vssa}
+N 520 -170 520 -140 {lab=o1}
+N 520 -140 520 -110 {lab=o1}
+N 520 -50 520 -30 {lab=s4a}
+N 520 30 520 50 {lab=s4b}
+N 520 110 520 130 {lab=s4c}
+N 520 190 520 230 {lab=vssa}
+N 320 -80 350 -80 {lab=vssa}
+N 320 0 350 0 {lab=vssa}
+N 320 80 350 80 {lab=vssa}
+N 320 160 350 160 {lab=vssa}
+N 350 -80 350 0 {lab=vssa}
+N 350 0 350 80 {lab=vssa}
+N 350 80 350 160 {lab=vssa}
+N 350 160 350 230 {lab=vssa}
+N 520 -80 550 -80 {lab=vssa}
+N 520 0 550 0 {lab=vssa}
+N 520 80 550 80 {lab=vssa}
+N 520 160 550 160 {lab=vssa}
+N 550 -80 550 0 {lab=vssa}
+N 550 0 550 80 {lab=vssa}
+N 550 80 550 160 {lab=vssa}
+N 550 160 550 230 {lab=vssa}
+N 260 230 320 230 {lab=vssa}
+N 320 230 350 230 {lab=vssa}
+N 350 230 520 230 {lab=vssa}
+N 520 230 550 230 {lab=vssa}
+N 550 230 720 230 {lab=vssa}
+N 720 230 920 230 {lab=vssa}
+N 520 -140 640 -140 {lab=o1}
+N 640 -140 640 -80 {lab=o1}
+N 640 -80 680 -80 {lab=o1}
+N 720 -80 720 -50 {lab=vssa}
+N 720 -50 720 230 {lab=vssa}
+N 720 -310 720 -200 {lab=o2}
+N 720 -200 720 -110 {lab=o2}
+N 720 -200 860 -200 {lab=o2}
+N 860 -200 880 -200 {lab=o2}
+N 860 -200 860 -80 {lab=o2}
+N 860 -80 880 -80 {lab=o2}
+N 920 -80 920 -50 {lab=vssa}
+N 920 -50 920 230 {lab=vssa}
+N 920 -170 920 -140 {lab=out}
+N 920 -140 920 -110 {lab=out}
+N 920 -140 1000 -140 {lab=out}
+C {lab_wire.sym} 370 -250 0 0 {name=l11 lab=tail}
+C {lab_wire.sym} 400 -140 0 0 {name=l12 lab=x1}
+C {lab_wire.sym} 600 -140 0 0 {name=l13 lab=o1}
+C {lab_wire.sym} 800 -200 0 0 {name=l14 lab=o2}
+C {iopin.sym} 360 -400 0 1 {name=p1 lab=vdda}
+C {iopin.sym} 260 230 0 1 {name=p2 lab=vssa}
+C {ipin.sym} 570 -290 3 0 {name=p3 lab=vbp_comp}
+C {ipin.sym} 200 -200 0 0 {name=p4 lab=inp}
+C {ipin.sym} 620 -200 0 1 {name=p5 lab=inn}
+C {opin.sym} 1000 -140 0 0 {name=p6 lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -340 0 1 {name=MT l=2u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 12 units of the bias diode, 1.5 uA at tt.
+Two units above the first cut, since gm1 sets
+the first stage's part of the delay.} 250 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16/2 (32 um2) for matching, 0.55 mV of offset
+sigma. No larger, because the pair's gate charge
+loads the ramp while the tail changes hands near
+the trip. W/L of 8 leaves the tail 60 mV above its
+Vdsat with both inputs at 0.5 V at ss_cold. Four
+fingers. Body on the common source, own n-well.} 80 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -200 0 1 {name=M2 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {equal to M1} 560 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=M3a l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3b l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 80 0 0 {name=M3c l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=M3d l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror diode, four 5/2.5 in series, one 5/10
+of 50 um2. W/L of 0.5 holds Vgs near 0.29 V at tt,
+so the pair stays saturated with the inputs at
+0.1 V. Built from 2.5 um devices so that M5 can
+share their channel length at a small area.} 20 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=M4a l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M4b l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 80 0 0 {name=M4c l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=M4d l=2.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {equal to M3a to M3d} 560 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -80 0 0 {name=M5 l=2.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the stack's channel length at about half its
+W/L, so where o1 meets x1 it sinks the quarter of
+the tail that M6 carries. 0.7 um rather than 0.625
+offsets its narrow-width shift and centres the
+offset over the corners. 1.75 um2 of gate keeps
+o1 near 16 fF.} 740 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=M6 l=2u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+T {second-stage load, 3 units, a quarter of the tail} 740 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M7 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak 0.15/2 pull-up, which holds down the
+crowbar current on the slow o2 edge} 960 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -80 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong 0.5/0.13 pull-down. With M7 it puts
+the inverter threshold near 0.4 V, far below
+vdd/2, so at the trip M5's drain sits near
+M3's and the two stay matched.} 960 -90 0 0 0.2 0.2 {}
+T {Wire load estimates, 1 fF from each signal net to vssa} 280 400 0 0 0.2 0.2 {}
+C {capa.sym} 300 330 0 0 {name=CW1 m=1 value=1f}
+C {lab_pin.sym} 300 300 0 0 {name=l1 lab=tail}
+C {lab_pin.sym} 300 360 0 0 {name=l2 lab=vssa}
+C {capa.sym} 400 330 0 0 {name=CW2 m=1 value=1f}
+C {lab_pin.sym} 400 300 0 0 {name=l3 lab=x1}
+C {lab_pin.sym} 400 360 0 0 {name=l4 lab=vssa}
+C {capa.sym} 500 330 0 0 {name=CW3 m=1 value=1f}
+C {lab_pin.sym} 500 300 0 0 {name=l5 lab=o1}
+C {lab_pin.sym} 500 360 0 0 {name=l6 lab=vssa}
+C {capa.sym} 600 330 0 0 {name=CW4 m=1 value=1f}
+C {lab_pin.sym} 600 300 0 0 {name=l7 lab=o2}
+C {lab_pin.sym} 600 360 0 0 {name=l8 lab=vssa}
+C {capa.sym} 700 330 0 0 {name=CW5 m=1 value=1f}
+C {lab_pin.sym} 700 300 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 700 360 0 0 {name=l10 lab=vssa}

@@ -15,3 +15,11 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
 
 build/gds/ramp_core.gds: $(DRAWN:%=build/gds/%.gds)
+
+# Layout picture for the docs
+.PHONY: figures
+figures: doc/ramp_core_layout.png
+
+doc/ramp_core_layout.png: build/gds/ramp_core.gds doc/figures/layout_png.py
+	klayout -zz -r doc/figures/layout_png.py -rd gds=$< \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp -rd png=$@
