@@ -14,25 +14,54 @@ bias_gen copies the reference into an NMOS diode, and an equal NMOS pulls 100 nA
 0.6/20 PMOS diode (two 0.6/10 devices in series, since the kit's models stop at 10 um). Its
 gate is vb2. The diode is far weaker than M2, so its Vsg exceeds M2's by about the Vsd that
 M1 needs, and as a PMOS of the same kind at the same current it follows M2's threshold and
-mobility. The rout bench prints the saturation margins with the ramp at 0.55 V. On the
-schematic M1 keeps 105 to 131 mV above its Vdsat and M2 183 to 351 mV above its own, from
-ss_cold to ff_hot (signoff sim of the rout bench at each corner).
+mobility. The rout_formula bench prints the saturation margins with the ramp at 0.55 V. On
+the schematic M1 keeps 105 to 131 mV above its Vdsat and M2 183 to 351 mV above its own, from
+ss_cold to ff_hot (`signoff sim` of rout_formula at each corner).
+
+The ramp capacitor is 20 cap_cmim units of 29.16 um, 25.60 pF at tt by the kit's model, in 4
+columns and 5 rows. The plan's 16 units of 32.6 um do not fit the kit's generator, which
+stops at 30 um a side. The reset switch MS is 1/0.13, sized for the reset step.
 
 Output resistance
 -----------------
 
-The rout bench forces the ramp node from 0.1 to 0.55 V in 10 mV steps. At each point it
-computes Rout = ro1 + ro2 + gm2 ro1 ro2 from the operating point of M1 (both units) and M2,
-and runs an .ac point at 1 Hz on the same node. The row takes the .ac figure. The formula's
-terms come from the devices' operating-point probes, which keep their schematic names in
-both `signoff sim` and `signoff run` while the cells are schematics. An extracted netlist
-renumbers its devices, so once the core is drawn the bench will have to find M1 and M2 by
-their terminals in the extracted netlist.
+Three benches look at the ramp node, all from 0.1 to 0.55 V in 10 mV steps with an .ac
+point at 1 Hz, and all with gmin at 1e-18 S.
 
-The .ac figure lies below the formula. At tt and ss_cold the gap is 2 to 20 %, at ff_hot it
-reaches a factor of 3 at the bottom of the ramp. The formula counts only the channel, while
-the .ac figure also sees M2's gate tunnelling and drain junction currents, which the
-operating point reports at about 0.1 pA at tt and which grow with temperature.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it places
+     - What it shows
+   * - rout
+     - ramp_core (its extraction in both configurations), with vstart driven by the ramp's
+       own DC and AC
+     - the source's Rout as 1/Re(Y), the locked row
+   * - node_rout
+     - ramp_core with vstart held at 0.1 V through the start level's 1 kOhm
+     - the whole node with the open switch, and the switch's leakage
+   * - rout_formula
+     - mirror_array, ramp_source and bias_gen as schematics
+     - the operating-point formula against .ac of the same transistors
+
+Driving vstart like the ramp guards the open switch, so it carries neither DC nor AC
+current and rout sees the source alone. At ff_hot the switch matters. Near 0.1 V its channel
+sits at almost no drain-source voltage and conducts about 490 pS, so node_rout falls to
+about 2 GOhm there while the source gives about 100 GOhm, and its leakage reaches about
+34 pA. That leakage bows the ramp by only about 0.04 LSB, which ramp_inl (switch included)
+already holds, and a longer switch would cost several LSB of charge injection (review case
+R12), so the switch stays short and node_rout carries a stretch row only.
+
+rout_formula computes Rout = ro1 + ro2 + gm2 ro1 ro2 from the operating points of M1 (both
+units) and M2, then adds one conductance that the channel terms lack: M2's gate tunnelling
+from the ramp to vb2. vb2 is a low-impedance node, so this path is not multiplied by the
+cascode's gain, and the model keeps it out of gds. The bench takes its slope from M2's
+gate-drain current at a second operating point 1 mV higher. At ff_hot it is 6.7 pS at
+0.1 V, which brings the formula from 311 GOhm down to the 101 GOhm that .ac gives. M2's
+drain junction (3.2 pS) sits between the ramp and M2's own source, in parallel with its
+channel, and changes nothing. The device probes exist only on the schematic, so this bench
+never runs on the extraction.
 
 Ramp INL
 --------
@@ -50,19 +79,136 @@ the window. release_mv is the ramp minus the start level source at the release i
 Comparator
 ----------
 
-The comparator is a PMOS pair (4/1, two fingers) in weak inversion on a 10-unit tail, an
-NMOS mirror load (0.5/1), an NMOS second stage that copies the mirror diode and carries half
-the tail current, and an inverter with its threshold near 0.4 V. On a 3.9 mV/us ramp both
-stages follow the input almost statically (first-stage gain near 26), so the delay is the
-first stage's lag of about 14 ns plus the systematic offset rather than the integrator time
-that the plan's budget assumed. The comparator_delay bench measures 55 to 73 ns over the
-corners.
+The comparator is a PMOS pair in weak inversion on a tail of 12 units of the vbp_comp diode
+(1.49 uA at tt), an NMOS mirror load, an NMOS second stage on a 3-unit PMOS load, and an
+inverter with its threshold near 0.4 V. It has no trim and no auto-zero, so its offset is
+the converter's untrimmed offset, and it is sized for matching.
 
-The comparator's random offset is large. A 30-sample mismatch run of the comparator alone,
-made while sizing it and not kept as a bench, gave about 6 mV of input offset sigma (about
-15 LSB), mostly from the 0.5 um2 mirror devices. It adds to the untrimmed offset of every
-code. No row of the specification bounds it, and the next revision of the comparator has to
-trade the first-stage node capacitance for larger mirror devices.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Why
+   * - M1, M2
+     - 16/2, four fingers, 32 um2 each
+     - matching, with the gate charge that the ramp sees kept within ramp_inl
+   * - M3, M4
+     - four 5/2.5 devices in series each, separate instances
+     - 50 um2 of matching at a W/L of 0.5, so the mirror's Vgs leaves the pair saturated
+       down to 0.1 V at ss_cold
+   * - M5
+     - 0.7/2.5
+     - the mirror's channel length, so that it sinks the load current at the first
+       stage's balance over the corners
+   * - M6
+     - 3 units of the bias diode
+     - second-stage load
+   * - M7, M8
+     - 0.15/2 and 0.5/0.13
+     - inverter threshold near M5's drain at the trip
+
+The plan's long loads in strong inversion (about 8 um2 at a quarter of the pair's gm) need a
+Vgs of 0.41 to 0.45 V at 0.6 uA, which pushed the pair out of saturation at the bottom of the
+input range. The loads are therefore in moderate inversion and buy their matching with area
+instead. The series stacks keep M5's channel length equal to the mirror's at a small gate
+area. C1, the first stage's output node, is about 15.6 fF (M5's gate 9.7 fF, junctions
+4.6 fF, wire 1 fF) and the mirror pole sits at 7.8 MHz, from the operating point and an .ac
+run at tt. On a 3.9 mV/us ramp the first stage still follows the input, with a gain near 28
+above its 0.38 MHz pole, so the delay is the first stage's lag plus the systematic offset
+rather than the integrator time of the plan's budget.
+
+The comparator_offset bench finds the static trip point of inp against inn at 0.3 V by a
+.dc sweep in 10 uV steps, for each of 30 seeded mismatch samples at tt, with comp loaded by
+the kit buffer that it drives. The delay stays with comparator_delay.
+
+The pair's gate charge is not free on a 25.6 pF ramp at this size. While the ramp passes
+the input, the tail current hands over from M1 to M2 and M1's channel charge comes off the
+ramp, which makes every code trip late by about the same amount, estimated at about 0.4 LSB
+and not measured on its own. ramp_inl holds the comparator's input at 0.55 V, so the start of
+that hand-over falls at the top of its window, and its figure includes it. A 64 um2 pair
+raised ramp_inl to 0.59 LSB at ff_hot, which is why the pair is 32 um2.
+
+Layout
+------
+
+The ramp core is drawn as one cell, ramp_core, by layout/ramp_core.tcl, which places the four
+leaves that their own Magic scripts draw with the kit's device generators and wires them.
+`make layout` writes build/gds/ramp_core.gds. The capacitor array takes the right of the
+cell. The cascodes sit under the mirror against the array's lower left corner, where the
+reset switch is, so the ramp wire from M2's drain to the switch is about 6 um of Metal2 and
+Metal3. bias_gen sits above the mirror, and the iref trunk runs up the left edge.
+
+.. image:: ramp_core_layout.png
+   :width: 350
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Matching and placement
+   * - mirror_array
+     - dummy, MA, M1, M1, MA, dummy in one row and one n-well, every unit one generated cell
+       in one orientation, and drain stubs of equal length on both sides
+   * - ramp_source
+     - M2r and M2 side by side in one orientation, each in its own n-well tied to its
+       source, 1.85 um below the mirror's well
+   * - bias_gen
+     - the long diode MB1 and MB2 beside the replica MC, gates vertical as in M2, NMOS
+       within 2.5 um of their substrate taps
+   * - ramp_cap
+     - 20 units in 4 columns and 5 rows, top plates on ramp through TopMetal1, bottom
+       plates on vssa, the switch at the array's lower left corner
+
+Every port is labelled on metal in the top cell, and the substrate taps are on vssa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vdda
+     - Metal1
+     - riser between bias_gen and the array
+   * - vssa
+     - Metal1
+     - rail along the bottom edge
+   * - iref
+     - Metal3
+     - bottom of the trunk at the left edge
+   * - ramp
+     - Metal3
+     - between M2's drain and the switch
+   * - vstart
+     - Metal2
+     - bottom edge, outside the switch
+   * - rst_ramp
+     - Metal2
+     - bottom edge, between two vssa shields
+   * - vbp_comp
+     - Metal4
+     - above bias_gen's right edge
+
+rst_ramp enters from the switch's outer side between two vssa shields, because each fF
+from its edge into vg, d_ref, d_ramp or ramp moves about 0.12 LSB onto the ramp. The
+rst_coupling bench of the core's configuration reads that coupling from the extraction
+with meas/rst_coupling.tcl.
+
+signoff judges the core twice. signoff/ramp_core.toml is of kind analog and lists the core
+and its four leaves with their layouts, so each gets DRC, LVS and extraction, and it holds
+the locked output resistance row on the core's extraction. In signoff/sialia_ramp.toml
+ramp_core has its layout key, so every bench that places it (rout, node_rout, ramp_inl,
+comparator_delay, conversion and power) simulates the extraction. The planted fault
+cascode_well_on_vdda joins M2's n-well to the mirror's, which LVS must refuse.
+
+The kit's deck checks LU.b by whole shapes, so meas/layout_rules.py measures LU.b point by
+point (every part of N+ outside a well within 20 um of a contacted substrate tie) and the
+wide-metal spacing (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to 5
+wider than 0.39 um, over runs above 1 um, 0.6 um where width and run pass 10 um, and 5 um
+on TopMetal2 wider than 5 um over 50 um). `make test` runs it on the core's GDS, and
+tests/layout_rules.test runs it on small cases that tests/cases/layout_rule_cases.py
+writes, one passing and one failing for each rule.
 
 Conversion logic and co-simulation
 ----------------------------------

@@ -131,3 +131,29 @@ Tap contacts failing Cnt.c and Cnt.g2
 
 Painting ``ptapc`` alone leaves too little Activ and pSD around the contacts. The tap area
 ``ptap`` is now painted at least 0.15 um beyond its contacts.
+
+Comparator loads in strong inversion
+------------------------------------
+
+Long mirror loads of about 8 um2 in strong inversion (0.8/10 at 0.6 uA) put the mirror's Vgs
+at 0.41 V at tt and 0.45 V at ss_cold, and the pair left saturation at low inputs. The
+nominal offset at 0.1 V reached 4.4, 6.2 and -9.7 mV at tt, ss_cold and ff_hot. The loads now
+run at a W/L of 0.5 in moderate inversion and get their matching from area.
+
+Short second stage against a long mirror
+----------------------------------------
+
+With single 2/10 loads and M5 at 0.4/2, M5 sank 0.49 uA against the loads' 0.61 uA at the
+first stage's balance, because the threshold rises at short L. That gave +0.84 mV of offset
+at 0.125 V and about 600 ns of delay. The mirror is now four 5/2.5 devices in series on each
+side, so M5 (0.7/2.5) shares their channel length. Its width of 0.7 um, rather than the exact
+ratio's 0.625 um, centres the offset over the corners.
+
+Comparator pair too large for the ramp
+--------------------------------------
+
+A 16/4 pair (64 um2) raised ramp_inl from 0.03 LSB to 0.49 at tt and 0.59 at ff_hot. The
+pair's gate charge loads the ramp while the tail current hands over near the comparator's
+input, and the ramp_inl bench holds that input at 0.55 V, just above its window. The same
+extracted deck with the earlier comparator gave 0.030 and 0.064 LSB, which showed the cause.
+The pair is now 16/2 (32 um2), which gives ramp_inl 0.13 to 0.21 LSB.
