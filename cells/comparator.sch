@@ -153,6 +153,13 @@ T {strong 0.5/0.13 pull-down. With M7 it puts
 the inverter threshold near 0.4 V, far below
 vdd/2, so at the trip M5's drain sits near
 M3's and the two stay matched.} 960 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -340 0 0 {name=CB model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -370 0 0 {name=l15 lab=vbp_comp}
+C {lab_pin.sym} 1100 -310 0 0 {name=l16 lab=vdda}
+T {bias decoupling, 1.2 pF. The second stage's swing
+kicks vbp_comp through M6, which moved the tail
+current enough to make the comparator oscillate
+with its inputs held 0.2 mV apart.} 1130 -360 0 0 0.2 0.2 {}
 T {Wire load estimates, 1 fF from each signal net to vssa} 280 400 0 0 0.2 0.2 {}
 C {capa.sym} 300 330 0 0 {name=CW1 m=1 value=1f}
 C {lab_pin.sym} 300 300 0 0 {name=l1 lab=tail}

@@ -107,6 +107,10 @@ the converter's untrimmed offset, and it is sized for matching.
    * - M7, M8
      - 0.15/2 and 0.5/0.13
      - inverter threshold near M5's drain at the trip
+   * - CB
+     - 1.2 pF cap_cmim from vbp_comp to vdda
+     - holds the bias against the second stage's kick, which made the comparator oscillate
+       with its inputs 0.2 mV apart
 
 The plan's long loads in strong inversion (about 8 um2 at a quarter of the pair's gm) need a
 Vgs of 0.41 to 0.45 V at 0.6 uA, which pushed the pair out of saturation at the bottom of the

@@ -157,3 +157,16 @@ pair's gate charge loads the ramp while the tail current hands over near the com
 input, and the ramp_inl bench holds that input at 0.55 V, just above its window. The same
 extracted deck with the earlier comparator gave 0.030 and 0.064 LSB, which showed the cause.
 The pair is now 16/2 (32 um2), which gives ramp_inl 0.13 to 0.21 LSB.
+
+Comparator oscillating through its bias line
+--------------------------------------------
+
+After the resize for offset, the conversion of 0.100 V read 1 at tt. During reset the ramp
+sat only 0.18 mV above the input, and the comparator oscillated there with a period of about
+450 ns, so it happened to be low at the release. The second stage's 1.2 V swing kicked
+vbp_comp through M6 by about 10 mV, which moved the tail current and the first stage's
+balance, and the slow first stage closed the loop. It oscillated with the input driven
+straight from a source too, so the input network was not the cause. A 1.2 pF cap_cmim from
+vbp_comp to vdda inside the comparator holds the bias, and the comparator now settles high
+at 0.18 mV. The kick had also been speeding the trip, so the delay grew from 130 to 202 ns at
+tt and from 177 to 253 ns at ss_cold.
