@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification
 and the plan, and a second time later by reading. Each row is a failing case that was shown,
-the fix that went into the plan or the design, and the run that covers it. Figures are from
-the schematic.
+the fix that went into the plan or the design, and the run that covers it. Each result says
+whether it comes from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,8 @@ the schematic.
        takes the release level as a parameter of its own.
      - ramp_inl prints release_mv at every corner. The model's case with a 1.1 mV start
        offset comes with the model.
-     - release_mv is 0.16, 0.20 and 0.15 mV at tt, ss_cold and ff_hot, below 0.6 LSB at every corner.
+     - release_mv is 0.17, 0.20 and 0.15 mV at tt, ss_cold and ff_hot on the extracted
+       core, below 0.6 LSB at every corner.
    * - R2
      - high
      - At vin = 0.100 V the comparator is high through reset, and count - latency wrapped
@@ -53,7 +54,8 @@ the schematic.
        comparator's first stage follows the ramp almost statically, so its delay is the
        first stage's lag plus the systematic offset, not the integrator time.
      - The comparator_delay bench at every corner, held by our own rows at 300 ns.
-     - Delay 55 to 73 ns over the corners, first-stage node about 7 fF, analog power 2.14 uW at tt.
+     - Delay 55 to 73 ns over the corners with the first comparator. After its resize for
+       offset (R7, R13) the delay is 150 to 253 ns.
    * - R5
      - low
      - A trip after count 1022 or 1023 was synchronised after the window closed, so code
@@ -74,9 +76,90 @@ the schematic.
        blocks would go unseen.
      - One drawn core cell that places and wires the four blocks, signed off as kind
        analog, with rout and ramp_inl on its extracted netlist.
-     - Not built yet. Listed in signoff/pending as layout_core, and as
-       extracted_core_rows for the two rows judged on the schematic meanwhile. On the
-       schematic, rout and mirror already run the core's own ramp_current_source. A
-       scratch copy with vg and vb2 swapped in adc_core gave 61 kOhm in a rout run at tt
-       (`signoff sim`, schematic).
-     - Open.
+     - signoff/ramp_core.toml (DRC, LVS and extraction of ramp_core and its leaves, rout on
+       the extraction), and the models configuration, whose benches place the extraction.
+     - DRC clean and LVS matched for ramp_core and its four leaves. rout on the extraction
+       is 86.0, 52.5 and 103.0 GOhm at tt, ss_cold and ff_hot (`signoff run` of
+       signoff/ramp_core.toml).
+   * - R7
+     - high
+     - The comparator's 0.5/1 NMOS loads gave an offset spread of -14.5 to +7.5 mV over
+       30 samples at tt (sigma 5.06 mV), all of it mismatch.
+     - The pair is 16/2 (32 um2 each) and each load is four 5/2.5 devices in series
+       (50 um2), every matched device its own instance. The tail went from 10 to 12 units.
+     - comparator_offset, 30 seeded samples at tt, our own row at 3.125 mV (8 LSB) at
+       3 sigma.
+     - -2.42 to +2.32 mV at 3 sigma, sigma 0.79 mV (`signoff sim`, schematic).
+   * - R8
+     - medium
+     - The open 1/0.13 switch conducts about 490 pS near 0.1 V at ff_hot, so a plain .ac
+       at the ramp of the drawn core would judge the source's row on the switch.
+     - The switch stays short. rout drives vstart with the ramp's own DC and AC, and
+       node_rout prints the whole node and the switch's leakage beside it.
+     - rout on the extraction in both configurations. node_rout at every corner, with a
+       stretch row at 15 GOhm.
+     - node_rout 70.2, 52.5 and 2.0 GOhm and leakage 0.56, 0.003 and 33.9 pA at tt,
+       ss_cold and ff_hot (extraction). The stretch row is missed at ff_hot, as expected.
+   * - R9
+     - medium
+     - The formula gave 156 GOhm at ff_hot where .ac gave 101 GOhm, up to 208 % apart.
+     - The missing conductance is M2's gate tunnelling from the ramp to vb2, which the
+       cascode does not multiply. rout_formula adds its slope, taken from M2's gate-drain
+       current at a second point 1 mV up.
+     - rout_formula at every corner, our own row at 10 %.
+     - Largest gap 0.14, 0.06 and 0.33 % at tt, ss_cold and ff_hot (schematic).
+   * - R10
+     - medium
+     - The leaf schematics had no wires, no pin directions and no symbols, and carried
+       ideal 1 fF wire loads, which LVS refuses.
+     - Wires drawn, pins given directions, a symbol for each leaf. The drawn leaves lost
+       their wire loads, and the comparator, not drawn, keeps its estimates on vssa.
+     - `make netlists`, and LVS of ramp_core and its leaves.
+     - LVS matched, 5 of 5 cells (`signoff run` of signoff/ramp_core.toml).
+   * - R11
+     - medium
+     - The crossings of the ranges had never been run by the project.
+     - `make crossings` runs each block's shortest bench and one conversion at ss_cold
+       with bcs passives, ff_hot with wcs passives, ff_hot at 1.08 V and ss_cold at 1.32 V.
+     - `make crossings`, outside CI.
+     - See the crossings table in the design notes.
+   * - R12
+     - high
+     - A switch lengthened to stop its leakage would inject about 80 fC, 4 LSB at tt.
+     - The switch stays 1/0.13. Its leakage is shown by node_rout and its effect held by
+       ramp_inl, switch included.
+     - node_rout and ramp_inl at every corner.
+     - ramp_inl 0.15, 0.13 and 0.21 LSB at tt, ss_cold and ff_hot (extracted core,
+       comparator schematic).
+   * - R13
+     - high
+     - Loads of 16 um2 would put about 14 fF on the first stage's output and 320 fF on the
+       mirror node, and the delay would pass 300 ns.
+     - C1 and the mirror pole were worked out first (15.6 fF and 7.8 MHz at tt). The loads
+       run in moderate inversion, the second stage shares their channel length, and the
+       tail rose to 12 units.
+     - comparator_delay at every corner, comparator_offset at tt.
+     - Delay 202, 253 and 150 ns at 0.125 V and 212, 253 and 171 ns at 0.175 V at tt,
+       ss_cold and ff_hot (schematic comparator, extracted core).
+   * - R14
+     - medium
+     - Each fF from rst_ramp's edge into vg, d_ref, d_ramp or ramp moves about 0.12 LSB onto
+       the ramp, spread over 600 ns after release.
+     - rst_ramp enters from the switch's outer side between two vssa shields. The coupling
+       is read from the extraction.
+     - rst_coupling in signoff/ramp_core.toml, our own row at 0.5 fF.
+     - 0.038 fF in all, every bit of it to ramp (`signoff run` of signoff/ramp_core.toml).
+   * - R15
+     - high
+     - No deck placed the drawn cell, so the extraction would never have been simulated.
+     - ramp_core has its own file and its layout key in the models configuration, and the
+       benches that judge the core place it. mirror and rout_formula place the leaves.
+     - The run netlists of rout, node_rout, ramp_inl, comparator_delay, conversion and
+       power.
+     - Their netlists hold "ramp_core, extracted by Magic" (`signoff sim` at tt).
+   * - R16
+     - medium
+     - An offset read from a trip on a ramp counts slope times delay as offset.
+     - The offset is the static trip point of a .dc sweep, for each seeded sample.
+     - comparator_offset at tt.
+     - As R7.
