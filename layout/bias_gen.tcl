@@ -1,9 +1,6 @@
 # bias_gen: PMOS row in one n-well under vdda, NMOS row over vssa, buses on Metal3 between
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/common.tcl
 
 # Generate a device, then place it again with its own origin on x y
 proc device {name type w l gate_side x y} {
@@ -28,18 +25,7 @@ proc drop {x y1 y2} {
     via2 $x $y2
 }
 
-proc pin {name layer x1 y1 x2 y2 number} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $number
-}
-
-# Every cell is saved beside the others under build/layout, where the core finds them. The
-# old copy is removed first, because load would otherwise draw over it.
-file mkdir build/layout build/gds
-cd build/layout
-file delete -force bias_gen.mag
-load bias_gen
+start_cell bias_gen
 
 set width 49.0
 set nmos_y 3.0

@@ -1,9 +1,6 @@
 # mirror_array: dummy MA M1 M1 MA dummy in one row and one n-well
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/common.tcl
 
 proc via {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -11,19 +8,7 @@ proc via {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc pin {name layer x1 y1 x2 y2 number} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $number
-}
-
-# Start from nothing: a saved copy would be read back and drawn over.
-file mkdir build/layout build/gds
-foreach name {mirror_array mirror_array_unit} {
-    file delete build/layout/$name.mag
-}
-cd build/layout
-load mirror_array
+start_cell mirror_array mirror_array_unit
 
 # Unit device
 # One 0.75/10 PMOS cell serves every position, dummies included, so that each unit has the

@@ -1,9 +1,6 @@
 # ramp_cap: 20 cap_cmim units (4 x 5) and the reset switch below their bottom edge
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/common.tcl
 
 proc place {name x y} {
     select cell $name
@@ -23,18 +20,7 @@ proc device {name type w l x y} {
     select clear
 }
 
-proc pin {name layer x1 y1 x2 y2 number} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $number
-}
-
-# Every cell is saved beside the others under build/layout, where the core finds them. The
-# old copy is removed first, because load would otherwise draw over it.
-file mkdir build/layout build/gds
-cd build/layout
-file delete -force ramp_cap.mag
-load ramp_cap
+start_cell ramp_cap
 
 # Capacitor array
 # The generator stops at 30 um a side, so the 25.6 pF are 20 units of 29.16 um. Its own

@@ -1,9 +1,6 @@
 # ramp_core: the four core leaves placed and wired as one cell
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/common.tcl
 
 # A via between two metals, 0.4 um square with pads 0.1 um wider on each side
 proc via {cut lower upper x y} {
@@ -19,23 +16,13 @@ proc place {cell name x y} {
     select clear
 }
 
-proc pin {name layer x1 y1 x2 y2 number} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $number
-}
-
 proc net_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
 }
 
 # The leaves' own scripts have drawn them under build/layout.
-file mkdir build/gds
-file delete build/layout/ramp_core.mag
-cd build/layout
-addpath .
-load ramp_core
+start_cell ramp_core
 
 # Floorplan
 # The capacitor takes the right of the cell. The cascodes sit under the mirror against the

@@ -1,9 +1,6 @@
 # ramp_source: cascodes M2r and M2, each in its own n-well tied to its source
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/common.tcl
 
 proc via {x y} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -11,19 +8,7 @@ proc via {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc pin {name layer x1 y1 x2 y2 number} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $number
-}
-
-# Start from nothing: a saved copy would be read back and drawn over.
-file mkdir build/layout build/gds
-foreach name {ramp_source ramp_source_cascode} {
-    file delete build/layout/$name.mag
-}
-cd build/layout
-load ramp_source
+start_cell ramp_source ramp_source_cascode
 
 # Cascode device
 # Both cascodes are one 2/2 PMOS cell turned by 270: drain at the bottom, source at the top,

@@ -9,9 +9,9 @@ layout: build/gds/ramp_core.gds
 
 # Each script saves its cell and the generators' cells under build/layout and writes
 # build/gds/CELL.gds.
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
-	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	$(MAGIC) layout/$*.tcl </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
 
 build/gds/ramp_core.gds: $(DRAWN:%=build/gds/%.gds)

@@ -32,51 +32,73 @@ vb2->| ramp_source  M2r   M2     |   cascodes, each in its own n-well
 
 ## Results
 
-Every figure below is from a simulation of the schematic (no block is drawn yet), at the
-corner named, in the run named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
+The ramp core (mirror_array, ramp_source, bias_gen and ramp_cap) is drawn as one cell,
+ramp_core, and every bench that places it simulates its extraction. The comparator, the
+kit's cells at the logic interface and the logic are not drawn and run as schematics and in
+Icarus. The source column says which. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
 passives wcs) and ff_hot (1.32 V, 70 C, passives bcs).
 
-The figures come from `signoff sim signoff/sialia_ramp.toml BENCH --corner CORNER`, one run
-of each bench at each corner, which `signoff run` in CI repeats.
+Each figure comes from `signoff sim signoff/sialia_ramp.toml BENCH --corner CORNER`, one run
+of each bench at each corner, except rst_coupling and the area, which come from
+`signoff run signoff/ramp_core.toml`. CI's `signoff run` of both configurations repeats them.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ramp source output resistance, lowest over 0.1 to 0.55 V (rout) | at least 15 GOhm | 85.2 | 52.3 | 101.1 |
-| ramp INL from 0.1 to 0.5 V, reset switch included (ramp_inl) | at most 0.5 LSB | 0.030 | 0.028 | 0.064 |
-| ramp release level above vstart (ramp_inl) | none | 0.16 mV | 0.20 mV | 0.15 mV |
-| ramp current against the reference, 30 mismatch samples (mirror) | within 8 % at 3 sigma | -3.4 to +4.1 % | | |
-| code for 0.125 V (conversion) | 56 to 72 at tt | 64 | 70 | 57 |
-| code for 0.150 V (conversion) | none | 128 | 140 | 115 |
-| code for 0.175 V (conversion) | 184 to 200 at tt | 192 | 211 | 173 |
-| smaller code step (conversion) | at least 1 LSB | 64 | 70 | 58 |
-| difference of the two code steps (conversion) | at most 2 LSB | 0 | 1 | 0 |
-| code for 0.100 V (conversion, our own row) | 0 | 0 | 0 | 0 |
-| margin of the slowest conversion to the 26 us timeout (conversion) | none | 6.5 us | 4.6 us | 8.4 us |
-| analog supply power over a conversion of 0.3 V (power) | at most 4 uW at tt | 2.14 uW | | |
-| comparator delay at 0.125 / 0.175 V (comparator_delay, our own rows) | at most 300 ns | 55 / 60 ns | 68 / 73 ns | 52 / 58 ns |
-| model against transistors (model) | within 2 LSB | not built yet | | |
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| ramp source output resistance, lowest over 0.1 to 0.55 V (rout) | at least 15 GOhm | 86.0 | 52.5 | 103.0 | extraction |
+| ramp INL from 0.1 to 0.5 V, reset switch included (ramp_inl) | at most 0.5 LSB | 0.154 | 0.132 | 0.209 | extraction, comparator schematic |
+| ramp release level above vstart (ramp_inl) | none | 0.17 mV | 0.20 mV | 0.15 mV | extraction |
+| ramp current against the reference, 30 mismatch samples (mirror) | within 8 % at 3 sigma | -3.4 to +4.1 % | | | schematic |
+| code for 0.125 V (conversion) | 56 to 72 at tt | 66 | 72 | 59 | extraction, comparator schematic |
+| code for 0.150 V (conversion) | none | 130 | 143 | 117 | as above |
+| code for 0.175 V (conversion) | 184 to 200 at tt | 194 | 214 | 175 | as above |
+| smaller code step (conversion) | at least 1 LSB | 64 | 71 | 58 | as above |
+| difference of the two code steps (conversion) | at most 2 LSB | 0 | 0 | 0 | as above |
+| code for 0.100 V (conversion, our own row) | 0 | 0 | 0 | 0 | as above |
+| margin of the slowest conversion to the 26 us timeout (conversion) | none | 6.3 us | 4.3 us | 8.2 us | as above |
+| analog supply power over a conversion of 0.3 V (power) | at most 4 uW at tt | POWER_TT | | | as above |
+| comparator delay at 0.125 / 0.175 V (comparator_delay, our own rows) | at most 300 ns | 202 / 212 ns | 253 / 253 ns | 150 / 171 ns | as above |
+| comparator offset, 30 mismatch samples (comparator_offset, our own row) | within 3.125 mV at 3 sigma | -2.42 to +2.32 mV | | | schematic |
+| comparator offset without mismatch (comparator_offset) | none | +0.04 mV | +0.13 mV | -0.09 mV | schematic |
+| largest gap of the Rout formula to .ac (rout_formula, our own row) | at most 10 % | 0.14 % | 0.06 % | 0.33 % | schematic |
+| whole ramp node with the switch open, lowest (node_rout, our own stretch row) | at least 15 GOhm | 70.2 | 52.5 | 2.0 | extraction |
+| reset switch leakage, largest over the ramp (node_rout) | none | 0.56 pA | 0.003 pA | 33.9 pA | extraction |
+| rst_ramp coupling into ramp, vg, d_ref and d_ramp (rst_coupling, our own row) | at most 0.5 fF | 0.038 fF | | | extraction |
+| model against transistors (model) | within 2 LSB | not built yet | | | |
 
-The codes at ss_cold and ff_hot follow the capacitor's corner (1.1 and 0.9 times nominal),
-and the specification holds them to ideal at tt only. The stretch row for the output
-resistance, at least 50 GOhm, is met at every corner on the schematic.
-
-The ramp source's output resistance and the ramp INL are binding on the extracted core. They
-are judged on the schematic here, and signoff/pending says so until the core is drawn.
+ramp_core is DRC clean in the kit's deck and matches its schematic in LVS, as are its four
+leaves, and its area is 33,201 um2 (ramp_core.area_um2). The codes at ss_cold and ff_hot
+follow the capacitor's corner (1.1 and 0.9 times nominal), and the specification holds them
+to ideal at tt only. The stretch row for the output resistance, at least 50 GOhm, is met at
+every corner. node_rout's stretch row is missed at ff_hot, where the open reset switch
+conducts near 0.1 V. That costs the ramp nothing that ramp_inl would not show, and a longer
+switch would cost charge injection (design notes, Output resistance).
 
 ## Use
 
-We need the tools of the machine image (ngspice 45 with d_cosim, xschem, Icarus Verilog, Tcl
-8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT) and `signoff`, the project's sign-off
-command. Only a run whose last line reads SIGNOFF PASS is signed off. Until the whole
-specification is built, the run ends SIGNOFF OPEN, and what is not met yet stands in
+We need the tools of the machine image (ngspice 45 with d_cosim, xschem, Magic, Netgen,
+KLayout with its Python module in $PYTHON_EXE, Icarus Verilog, Tcl 8.6 with tcllib, the
+ihp-sg13g2 kit under PDK_ROOT) and `signoff`, the project's sign-off command. Only a run
+whose last line reads SIGNOFF PASS is signed off. Until the whole specification is built,
+the run of signoff/sialia_ramp.toml ends SIGNOFF OPEN, and what is not met yet stands in
 signoff/pending.
+
+The drawn core, written to build/gds/ramp_core.gds from the Magic scripts in layout/:
+
+    make layout
 
 One conversion of the whole circuit at the typical corner (0.100, 0.125, 0.150 and 0.175 V):
 
     make conversion
 
-The tests, which CI runs (netlists and logic from source, the measurement's tcltest cases,
-then `signoff run signoff/sialia_ramp.toml` whole):
+Each block's shortest bench and one conversion at the crossings of the ranges (ss_cold with
+bcs passives, ff_hot with wcs passives, ff_hot at 1.08 V, ss_cold at 1.32 V), outside CI. It
+takes about 25 minutes, and its results are kept in the design notes:
+
+    make crossings
+
+The tests, which CI runs (netlists, logic and layout from source, the tcltest cases, our own
+layout rule check on the core, then `signoff run` of signoff/ramp_core.toml and of
+signoff/sialia_ramp.toml, whole):
 
     make test
 
@@ -84,10 +106,11 @@ then `signoff run signoff/sialia_ramp.toml` whole):
 
 | folder | contents |
 |---|---|
-| cells | leaf cells as xschem schematics, adc_core.spice and sialia_ramp.spice above them |
+| cells | leaf cells as xschem schematics with their symbols, ramp_core.spice, adc_core.spice and sialia_ramp.spice above them |
+| layout | a Magic script for each drawn leaf and one for ramp_core |
 | rtl | ramp_ctrl, the conversion logic |
-| benches | ngspice decks, the shared fixture and the d_cosim wiring |
-| meas | the ramp INL measurement (Tcl) |
+| benches | ngspice decks, the shared fixture, the d_cosim wiring and the crossings configuration |
+| meas | the ramp INL measurement and the rst_ramp coupling (Tcl), the layout rule check (KLayout Python) |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review table and the failure notes |
+| signoff | the two configurations, the locked limits and the pending list |
+| doc | the design notes, the design review table, the failure notes and the layout picture |
