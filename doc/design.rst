@@ -214,6 +214,27 @@ on TopMetal2 wider than 5 um over 50 um). `make test` runs it on the core's GDS,
 tests/layout_rules.test runs it on small cases that tests/cases/layout_rule_cases.py
 writes, one passing and one failing for each rule.
 
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cascode_gate_on_vg
+     - M2's gate drawn on iref (vg) in place of vb2 in the ramp_source schematic, which
+       pushes M1 into triode
+     - the mirror row, which places the leaves' schematics (the rout row runs on the
+       extraction, which a schematic slip leaves as it is)
+   * - cascode_well_on_vdda
+     - M2's n-well joined to the mirror's in ramp_core's layout script, so M2's body sits at
+       vdda
+     - LVS of ramp_core
+
 Conversion logic and co-simulation
 ----------------------------------
 
