@@ -214,6 +214,86 @@ on TopMetal2 wider than 5 um over 50 um). `make test` runs it on the core's GDS,
 tests/layout_rules.test runs it on small cases that tests/cases/layout_rule_cases.py
 writes, one passing and one failing for each rule.
 
+Crossings of the ranges
+-----------------------
+
+The three corners pair slow devices with cold, low supply and large passives, and fast
+devices with hot, high supply and small passives. `make crossings` runs each block's
+shortest bench and one conversion at the other pairings that the ranges allow, from
+benches/crossings.toml, with no mismatch. The table below is from one such run (about 25
+minutes on 8 cores), with the ramp core extracted and the comparator as a schematic. Every
+block kept working at each crossing, and every row held at every corner where it applies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, bcs
+     - ff_hot, wcs
+     - ff_hot, 1.08 V
+     - ss_cold, 1.32 V
+   * - rout, lowest (GOhm)
+     - 52.5
+     - 103.0
+     - 52.2
+     - 108.7
+   * - node_rout, lowest (GOhm)
+     - 52.5
+     - 2.0
+     - 2.0
+     - 108.7
+   * - switch leakage, largest (pA)
+     - 0.003
+     - 33.9
+     - 33.9
+     - 0.003
+   * - ramp INL (LSB)
+     - 0.131
+     - 0.218
+     - 0.203
+     - 0.137
+   * - release level (mV)
+     - 0.20
+     - 0.16
+     - 0.18
+     - 0.15
+   * - mirror error without mismatch (%)
+     - 0.05
+     - 0.08
+     - 0.04
+     - 0.08
+   * - comparator offset without mismatch (mV)
+     - +0.13
+     - -0.09
+     - -0.07
+     - +0.12
+   * - comparator delay at 0.125 / 0.175 V (ns)
+     - 232 / 239
+     - 150 / 174
+     - 161 / 180
+     - 229 / 235
+   * - codes for 0.100, 0.125, 0.150, 0.175 V
+     - 0, 59, 118, 175
+     - 0, 71, 142, 213
+     - 0, 59, 117, 175
+     - 0, 72, 143, 214
+   * - code steps, smaller and difference (LSB)
+     - 57 and 2
+     - 71 and 0
+     - 58 and 0
+     - 71 and 0
+   * - timeout margin (us)
+     - 8.2
+     - 4.4
+     - 8.2
+     - 4.3
+
+The codes follow the capacitor's corner (0.9 times nominal at bcs, 1.1 at wcs), which the
+specification holds to ideal at tt only, so `signoff sim` reports code_0125 or code_0175 as
+missed at these corners and exits non-zero, and the target's output says so. The step
+difference reaches its 2 LSB limit at ss_cold with bcs passives. node_rout's stretch row is
+missed at both hot crossings for the reason given under Output resistance.
+
 Planted faults
 --------------
 

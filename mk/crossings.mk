@@ -14,6 +14,6 @@ build/crossings/%.txt: all
 	@rm -f $@.partial
 	@for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/crossings.toml $* --corner $$corner --samples 0 >> $@.partial 2>&1 || \
-	    echo "$* at $$corner: signoff sim failed" >> $@.partial; \
+	    echo "$* at $$corner: signoff sim exited non-zero, for a missed row or a failed run" >> $@.partial; \
 	done
 	@mv $@.partial $@
