@@ -28,7 +28,7 @@ start_cell ramp_core
 # The capacitor takes the right of the cell. The cascodes sit under the mirror against the
 # capacitor's lower left corner, where its reset switch is, so the ramp wire between M2 and
 # the switch is about 6 um long. bias_gen sits above the mirror, and the iref trunk runs up
-# the left edge. Every port but vdda and vbp_comp leaves at the bottom edge.
+# the left edge. iref, vssa, vstart and rst_ramp leave at the bottom edge.
 set trunk_x 1.25
 set bias_x 3.5
 set bias_y 35.0
