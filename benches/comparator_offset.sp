@@ -18,7 +18,9 @@ xcomp vdda vssa vbp_comp ramp vin comp comparator
 * the kit buffer that comp drives into the logic
 xcomp_buffer comp_logic comp vddd vssa sg13g2_buf_1
 
-.options reltol=1e-6 gmin=1e-15
+* Near the trip the gain from inp to comp is about 1e5, and in one seeded sample the default
+* 50 iterations of a sweep point failed and ngspice fell back to a transient operating point.
+.options reltol=1e-6 gmin=1e-15 itl2=500
 
 .control
 set num_threads=1

@@ -68,7 +68,9 @@ whether it comes from the schematic or the extracted core.
      - Whether a dozen whole-circuit transients fit CI's 30 minutes was not shown.
      - The ss_cold conversion deck was the first whole-circuit run, and it was timed.
      - The conversion bench at ss_cold, four conversions in one transient.
-     - 4 min 35 s of CPU on one thread at ss_cold (about 6 min at tt), so the whole-circuit benches fit CI.
+     - 4 min 35 s of CPU on one thread at ss_cold (about 6 min at tt), so the whole-circuit
+       benches fit CI. With the drawn core and its configuration, a clean-clone .ci/run took
+       7 min 6 s of wall time on 8 cores (24 min of CPU).
    * - S1
      - high
      - No assembled core is drawn, so the two rows held on the extracted core could pass

@@ -98,7 +98,7 @@ takes about 25 minutes, and its results are kept in the design notes:
 
 The tests, which CI runs (netlists, logic and layout from source, the tcltest cases, our own
 layout rule check on the core, then `signoff run` of signoff/ramp_core.toml and of
-signoff/sialia_ramp.toml, whole):
+signoff/sialia_ramp.toml, whole). A clean clone's .ci/run took 7 min 6 s on 8 cores:
 
     make test
 
