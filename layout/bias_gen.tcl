@@ -2,20 +2,6 @@
 
 source layout/common.tcl
 
-# Generate a device, then place it again with its own origin on x y
-proc device {name type w l gate_side x y} {
-    box 0 0 0 0
-    set top [expr {$gate_side eq "top"}]
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 guard 0 \
-        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
 proc via1 {x y} { rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
 proc via2 {x y} { rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
 
@@ -27,6 +13,10 @@ proc drop {x y1 y2} {
 
 start_cell bias_gen
 
+# The generators' own vias are left out, because their Metal2 pads fail M2.d.
+set gate_below {topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+set gate_above {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+
 set width 49.0
 set nmos_y 3.0
 set pmos_y 11.0
@@ -34,15 +24,15 @@ set pmos_y 11.0
 # PMOS row
 # Gates run vertically, as in ramp_source, so the long diode (MB2, MB1) has M2's
 # orientation. It sits beside the replica MC, with MBC at the end.
-device mc pmos 1.5 10 bottom 8.0 $pmos_y
-device mb2 pmos 0.6 10 bottom 22.0 $pmos_y
-device mb1 pmos 0.6 10 bottom 35.0 $pmos_y
-device mbc pmos 1 2 bottom 45.0 $pmos_y
+device mc pmos 1.5 10 8.0 $pmos_y {*}$gate_below
+device mb2 pmos 0.6 10 22.0 $pmos_y {*}$gate_below
+device mb1 pmos 0.6 10 35.0 $pmos_y {*}$gate_below
+device mbc pmos 1 2 45.0 $pmos_y {*}$gate_below
 
 # NMOS row
-device mn1 nmos 1 4 top 8.0 $nmos_y
-device mn2 nmos 1 4 top 30.0 $nmos_y
-device mn3 nmos 1 4 top 45.0 $nmos_y
+device mn1 nmos 1 4 8.0 $nmos_y {*}$gate_above
+device mn2 nmos 1 4 30.0 $nmos_y {*}$gate_above
+device mn3 nmos 1 4 45.0 $nmos_y {*}$gate_above
 
 # vdda rail with n-well taps
 rect nwell 1.8 9.3 47.6 15.6

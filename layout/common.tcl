@@ -23,3 +23,33 @@ proc start_cell {cell args} {
     addpath .
     load $cell
 }
+
+# A via between two metals, square, with pads around it on both metals
+proc via {cut lower upper x y {cut_half 0.2} {pad_half 0.3}} {
+    rect $lower [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+    rect $upper [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+    rect $cut [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]
+}
+
+# A kit MOS device generated, then placed again with its own origin on x y, since getcell
+# without reference points lines up the bounding box, implants included
+proc device {name type w l x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 guard 0 {*}$args
+    select cell $name
+    set definition [instance list celldef]
+    delete
+    getcell $definition child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# A kit MOS device kept only as a cell definition under its own name, for repeated units
+proc unit_cell {cell type w l args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type generated_unit w $w l $l nf 1 guard 0 {*}$args
+    set definition [instance list celldef generated_unit]
+    select cell generated_unit
+    delete
+    cellname rename $definition $cell
+}

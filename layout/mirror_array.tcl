@@ -2,24 +2,13 @@
 
 source layout/common.tcl
 
-proc via {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 start_cell mirror_array mirror_array_unit
 
 # Unit device
 # One 0.75/10 PMOS cell serves every position, dummies included, so that each unit has the
 # same poly, diffusion and gate metal. Turned by 270 it has its drain at the bottom, its
 # source at the top and its gate bars (Metal1 and Metal2) along both long sides.
-box 0 0 0 0
-magic::gencell sg13g2::sg13_lv_pmos unit w 0.75 l 10 nf 1 guard 0 viasrc 0 viadrn 0
-set generated [instance list celldef unit]
-select cell unit
-delete
-cellname rename $generated mirror_array_unit
+unit_cell mirror_array_unit pmos 0.75 10 viasrc 0 viadrn 0
 
 # Row
 # Pitch 1.8 um keeps the Metal2 gate bars of neighbours 0.32 um apart.
@@ -73,9 +62,9 @@ foreach i {1 2 3 4} role {ref ramp ramp ref} {
     set x [expr {$i * $pitch}]
     rect metal1 [expr {$x + $stub_left}] $stub_bottom [expr {$x + $stub_right}] $drain_top
     if {$role eq "ref"} {
-        via [expr {$x + $stub_x}] $ref_track
+        via via1 metal1 metal2 [expr {$x + $stub_x}] $ref_track 0.1 0.15
     } else {
-        via [expr {$x + $stub_x}] $ramp_track
+        via via1 metal1 metal2 [expr {$x + $stub_x}] $ramp_track 0.1 0.15
     }
 }
 

@@ -8,18 +8,6 @@ proc place {name x y} {
     select clear
 }
 
-# Generate a device, then place it again with its own origin on x y
-proc device {name type w l x y} {
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 guard 0 topc 0 botc 1
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
 start_cell ramp_cap
 
 # Capacitor array
@@ -52,7 +40,7 @@ rect metal6 6.9 15.5 [expr {[lindex $columns end] + 0.82}] 17.5
 # the vssa rail.
 set switch_x 8.0
 set switch_y 4.5
-device switch nmos 1 0.13 $switch_x $switch_y
+device switch nmos 1 0.13 $switch_x $switch_y topc 0 botc 1
 
 # Ramp from the drain up to the top plates
 set drain_x [expr {$switch_x - 0.255}]

@@ -2,13 +2,6 @@
 
 source layout/common.tcl
 
-# A via between two metals, 0.4 um square with pads 0.1 um wider on each side
-proc via {cut lower upper x y} {
-    rect $lower [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect $upper [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect $cut [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 proc place {cell name x y} {
     box ${x}um ${y}um ${x}um ${y}um
     select cell [getcell $cell child 0 0 parent ${x}um ${y}um]

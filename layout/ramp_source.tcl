@@ -2,23 +2,12 @@
 
 source layout/common.tcl
 
-proc via {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 start_cell ramp_source ramp_source_cascode
 
 # Cascode device
 # Both cascodes are one 2/2 PMOS cell turned by 270: drain at the bottom, source at the top,
 # gate bars along both sides.
-box 0 0 0 0
-magic::gencell sg13g2::sg13_lv_pmos cascode w 2 l 2 nf 1 guard 0 viasrc 0 viadrn 0
-set generated [instance list celldef cascode]
-select cell cascode
-delete
-cellname rename $generated ramp_source_cascode
+unit_cell ramp_source_cascode pmos 2 2 viasrc 0 viadrn 0
 
 # Placement
 # The sources sit 5.95 um apart, as the drains of mirror_array do at its bottom edge, so the
@@ -48,7 +37,7 @@ foreach x $offsets {
     rect metal1 [expr {$x + 0.44}] 2.71 [expr {$x + 2.30}] $tap_bottom
 
     # Source up to the top edge
-    via [expr {$x + $middle}] 3.75
+    via via1 metal1 metal2 [expr {$x + $middle}] 3.75 0.1 0.15
     rect metal2 [expr {$x + $middle - 0.15}] 3.6 [expr {$x + $middle + 0.15}] $cell_top
 
     # Drain straight down to the bottom edge
