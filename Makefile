@@ -39,8 +39,15 @@ test: all layout
 	signoff run signoff/ramp_core.toml
 	signoff run signoff/sialia_ramp.toml
 
-# One conversion of the whole circuit at the typical corner
-conversion: all
-	signoff sim signoff/sialia_ramp.toml conversion --corner tt
+# Each bench alone at the typical corner
+CORE_BENCHES := rst_coupling
+BENCHES := rout rout_formula node_rout ramp_inl mirror comparator_delay comparator_offset \
+  conversion power model logic_bench logic_reset flow
 
-.PHONY: test conversion
+$(BENCHES): all layout
+	signoff sim signoff/sialia_ramp.toml $@ --corner tt
+
+$(CORE_BENCHES): all layout
+	signoff sim signoff/ramp_core.toml $@ --corner tt
+
+.PHONY: test $(BENCHES) $(CORE_BENCHES)

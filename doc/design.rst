@@ -74,7 +74,14 @@ window, the end-point line reaches v at t_line(v), and the INL is (t_line(v) - t
 the 100 ns clock. One code is one clock, so the INL needs no voltage LSB, and the printed
 lsb_mv is the mean slope times the clock. inl_lsb is the largest magnitude and inl_peak_lsb
 its sign. The ramp starts from 0.09 V in this bench, so the release transient lies outside
-the window. release_mv is the ramp minus the start level source at the release instant.
+the window.
+
+The same script fits a least-squares line to the ramp over the window, weighting by time
+rather than by sample so that the simulator's steps don't bias it. release_mv is that line
+at the release instant less the start level. The reset edge's coupling settles over a few
+hundred ns after release, and the line carries it while the ramp's own value at the instant
+of release doesn't, so the model starts from the level that the ramp really keeps. The
+line's slope gives the model its capacitance.
 
 Comparator
 ----------
@@ -314,6 +321,20 @@ Each fault is a patch that signoff applies to a copy of the project.
      - M2's n-well joined to the mirror's in ramp_core's layout script, so M2's body sits at
        vdda
      - LVS of ramp_core
+   * - comparator_buffer_inverting
+     - comp reaches the logic through the kit's inv_1 in place of buf_1 in the top netlist,
+       so every conversion reads 0
+     - model_agreement, since the model's block runs don't place the top and only the
+       transistor conversion moves
+   * - nominal_capacitance
+     - the model's time constant written with the nominal 25.6 pF in place of its
+       CAPACITANCE parameter
+     - model_agreement at ss_cold and ff_hot, where the capacitor's corner moves the
+       transistors' codes by about a tenth
+   * - trip_armed_late
+     - ramp_ctrl arms trip detection one clock late (count > 2 in place of count >= 2), so
+       code 0 can't be stored
+     - logic_bench, in its R2 cases
 
 Conversion logic and co-simulation
 ----------------------------------

@@ -170,3 +170,12 @@ straight from a source too, so the input network was not the cause. A 1.2 pF cap
 vbp_comp to vdda inside the comparator holds the bias, and the comparator now settles high
 at 0.18 mV. The kick had also been speeding the trip, so the delay grew from 130 to 202 ns at
 tt and from 177 to 253 ns at ss_cold.
+
+Model missing a release during its wait
+---------------------------------------
+
+The first model slept in its release block until the comparator edge of that release fell
+due. A reset and a new release during that wait went unseen, so the conversion after a reset
+in the middle of a conversion got no comp edge and read 1023. The logic bench showed it with
+a reset at count 100 of a 0.300 V conversion. The wait now runs in a task of its own, forked
+from the release, and a trip that a later reset or release has overtaken is dropped.

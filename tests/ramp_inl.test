@@ -65,88 +65,63 @@ proc ::ramp_inl_test::bow {spec x} {
 }
 
 # Write a synthetic wrdata file in the temporary directory; returns its path.
-# Before release: the ramp sits at 0.55 V (the last conversion) with the
-# gate low, the gate rises at 0.5 us and the ramp falls to vstart + step by
-# 1 us, then holds.  The gate falls from trel - 2 ns to trel + 2 ns, samples
-# at both ends and none between, so it crosses half at trel only by
-# interpolation.  From trel - 2 ns on the ramp is vstart + step +
-# slope*(t - trel) + bow, so interpolation at trel gives vstart + step,
-# and either edge sample is 7.8 uV (0.0078 mV) off.
-# Time steps are about -dt, jittered by +-30%.  Options:
-#   -gate normal|glitch|stuck|none   glitch: an extra short reset pulse
-#       first (release must be the last falling edge); stuck: rises, never
-#       falls; none: never rises
-#   -bow SPEC  -stop V (the ramp stops rising at V)  -tend S  -dt S
-#   -vstart V  -header 0|1
+# Before release the ramp sits at 0.55 V (the last conversion) with the gate low;
+# the gate rises at 0.5 us and the ramp falls to vstart + step by 1 us and holds.
+# The gate falls from trel - 2 ns to trel + 2 ns, with samples at both ends and
+# none between, so it crosses half at trel only by interpolation. From trel - 2 ns
+# on the ramp is vstart + step + slope*(t - trel) + settle + bow, where settle is
+# q*(1 - exp(-(t - trel)/tau)) after trel, so the ramp at trel is vstart + step and
+# the settled line there vstart + step + q. Time steps are about -dt (-fine once
+# the straight ramp passes 0.3 V), jittered by +-30%. Options:
+#   -gate normal|glitch|stuck|none   glitch: an extra short reset pulse first
+#       (release must be the last falling edge); stuck: rises, never falls;
+#       none: never rises
+#   -bow SPEC  -settle {Q TAU}  -stop V (the ramp stops rising at V)  -tend S
+#   -dt S  -fine S  -vstart V  -step V  -slope V/S  -header 0|1
 proc ::ramp_inl_test::synth {name args} {
-    variable vstart
-    variable step
-    variable slope
-    variable gmax
-    variable trel
-    variable low
-    variable high
-    variable tmp
-    set o [dict merge {-gate normal -bow {} -stop {} -tend 114e-6 -dt 50e-9
-        -header 1} [dict create -vstart $vstart] $args]
-    set vs [dict get $o -vstart]
-    set tend [dict get $o -tend]
-    set dt [dict get $o -dt]
-    set stop [dict get $o -stop]
-    set vr [expr {$vs + $step}]
-    set g $gmax
+    foreach x {vstart step slope gmax trel low high tmp} {variable $x}
+    set o [dict merge [dict create -gate normal -bow {} -settle {0 1} -stop {} -tend 114e-6 \
+        -dt 50e-9 -fine {} -header 1 -vstart $vstart -step $step -slope $slope] $args]
+    if {[dict size $o] != 11} {error "unknown option in $args"}
+    lassign [dict values $o] kind bowspec settle stop tend dt fine header vs vstep vslope
+    lassign $settle q tau
+    set vr [expr {$vs + $vstep}]
     set e 2e-9
-    switch -- [dict get $o -gate] {
-        normal {
-            set gate [list 0 0 0.5e-6 0 0.504e-6 $g \
-                [expr {$trel - $e}] $g [expr {$trel + $e}] 0 $tend 0]
-        }
-        glitch {
-            set gate [list 0 0 0.5e-6 0 0.504e-6 $g 0.7e-6 $g 0.702e-6 0 \
-                1.0e-6 0 1.004e-6 $g \
-                [expr {$trel - $e}] $g [expr {$trel + $e}] 0 $tend 0]
-        }
-        stuck {
-            set gate [list 0 0 0.5e-6 0 0.504e-6 $g $tend $g]
-        }
-        none {
-            set gate [list 0 0 $tend 0]
-        }
-    }
+    set fall [list [expr {$trel - $e}] $gmax [expr {$trel + $e}] 0 $tend 0]
+    set gate [dict get [list \
+        normal [list 0 0 0.5e-6 0 0.504e-6 $gmax {*}$fall] \
+        glitch [list 0 0 0.5e-6 0 0.504e-6 $gmax 0.7e-6 $gmax 0.702e-6 0 1.0e-6 0 1.004e-6 $gmax {*}$fall] \
+        stuck [list 0 0 0.5e-6 0 0.504e-6 $gmax $tend $gmax] \
+        none [list 0 0 $tend 0]] $kind]
     set hold [list 0 0.55 0.5e-6 0.55 1.0e-6 $vr $tend $vr]
-    set tlo [expr {$trel + ($low - $vr) / $slope}]
-    set thi [expr {$trel + ($high - $vr) / $slope}]
+    set tlo [expr {$trel + ($low - $vr) / $vslope}]
+    set thi [expr {$trel + ($high - $vr) / $vslope}]
+    set tmid [expr {($tlo + $thi) / 2}]
 
     # Time points: every knot, and jittered steps between them.
-    set knots {}
-    foreach {tk -} [concat $gate $hold] {lappend knots $tk}
-    lappend knots [expr {$trel - $e}] [expr {$trel + $e}]
-    set knots [lsort -real -unique [lmap tk $knots {
+    set split [expr {$fine eq "" ? {} : [list $tmid 0]}]
+    set knots [lsort -real -unique [lmap {tk -} [concat $gate $hold $fall $split] {
         if {$tk > $tend} continue
         set tk
     }]]
     set times {}
     set j 0
     foreach a [lrange $knots 0 end-1] b [lrange $knots 1 end] {
-        set n [expr {max(1, int(ceil(($b - $a) / $dt)))}]
+        set h [expr {$split ne "" && $a >= $tmid ? $fine : $dt}]
+        set n [expr {max(1, int(ceil(($b - $a) / $h)))}]
         lappend times $a
         for {set k 1} {$k < $n} {incr k} {
-            incr j
-            lappend times [expr {$a + ($b - $a) * ($k + 0.3 * sin($j * 2.39996)) / $n}]
+            lappend times [expr {$a + ($b - $a) * ($k + 0.3 * sin([incr j] * 2.39996)) / $n}]
         }
     }
     lappend times [lindex $knots end]
 
-    set lines {}
-    if {[dict get $o -header]} {
-        lappend lines " time            v(ramp)         v(vstart)       v(rst)"
-    }
+    set lines [expr {$header ? [list " time            v(ramp)         v(vstart)       v(rst)"] : {}}]
     foreach t $times {
-        if {$t < $trel - $e} {
-            set v [pwl $hold $t]
-        } else {
-            set v [expr {$vr + $slope * ($t - $trel)
-                + [bow [dict get $o -bow] [expr {($t - $tlo) / ($thi - $tlo)}]]}]
+        set v [pwl $hold $t]
+        if {$t >= $trel - $e} {
+            set v [expr {$vr + $vslope * ($t - $trel) + $q * (1 - exp(-max(0, $t - $trel) / $tau))
+                + [bow $bowspec [expr {($t - $tlo) / ($thi - $tlo)}]]}]
         }
         if {$stop ne "" && $v > $stop} {set v $stop}
         lappend lines [format " %.8e  %.8e  %.8e  %.8e" $t $v $vs [pwl $gate $t]]
@@ -201,15 +176,16 @@ test ramp_inl-1.1 {straight ramp: no INL} -body {
         [expr {abs([dict get $r inl_peak_lsb]) < 1e-3}]
 } -result {1 1}
 
-test ramp_inl-1.2 {straight ramp: release step, LSB, clocks, instants} -body {
+test ramp_inl-1.2 {straight ramp: release step, slope, LSB, clocks, instants} -body {
     set r [run $straight]
     list [near [dict get $r release_mv] 1.5 1e-6] \
+        [near [dict get $r slope_mv_per_us] 3.90625 1e-6] \
         [near [dict get $r lsb_mv] 0.390625 1e-6] \
         [near [dict get $r ramp_clocks] 1024 1e-3] \
         [near [dict get $r t_rel] $trel 1e-13] \
         [near [dict get $r t_low] [expr {$trel + 8.5e-3 / $slope}] 1e-11] \
         [expr {[dict get $r window_samples] > 1900}]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test ramp_inl-1.3 {no header line: the same figures} -body {
     set a [run $straight]
@@ -251,12 +227,14 @@ test ramp_inl-2.1 {upward bow: positive peak of B/(S*clock)} -body {
         [near [dict get $r inl_peak_v] [expr {0.3 + 1e-3}] 1e-3]
 } -result {1 1 1}
 
-test ramp_inl-2.2 {upward bow: end points, step and LSB unchanged} -body {
+# The least-squares line of B*sin(pi*x) over the window is the constant 2B/pi.
+test ramp_inl-2.2 {upward bow: end points and LSB unchanged, the fitted line 2B/pi up} -body {
     set r [run $up]
-    list [near [dict get $r release_mv] 1.5 1e-6] \
+    list [near [dict get $r release_mv] [expr {1.5 + 2 / $pi}] 1e-4] \
+        [near [dict get $r slope_mv_per_us] 3.90625 1e-5] \
         [near [dict get $r lsb_mv] 0.390625 1e-6] \
         [near [dict get $r ramp_clocks] 1024 1e-3]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test ramp_inl-2.3 {upward bow, -clock 200e-9: half the codes} -body {
     set r [run $up -clock 200e-9]
@@ -278,6 +256,12 @@ test ramp_inl-3.2 {the two bows: equal inl_lsb, opposite inl_peak_lsb} -body {
         [near [dict get $a inl_peak_lsb] [expr {-[dict get $b inl_peak_lsb]}] 1e-3]
 } -result {1 1}
 
+test ramp_inl-3.3 {downward bow: the fitted line 2B/pi down, slope unchanged} -body {
+    set r [run $down]
+    list [near [dict get $r release_mv] [expr {1.5 - 2 / $pi}] 1e-4] \
+        [near [dict get $r slope_mv_per_us] 3.90625 1e-5]
+} -result {1 1}
+
 # --- 4. An S with unequal lobes, the larger one either sign and either place
 
 # {name first-lobe second-lobe: expected peak (V of bow), at x}
@@ -296,6 +280,15 @@ foreach {name l1 l2 peak x} {
             [near [dict get $r inl_peak_v] [expr {$low + %5$s * ($high - $low) + %4$s}] 1e-3]
     } $name $l1 $l2 $peak $x] -result {1 1 1}
 }
+
+# The least-squares line of that S over x = 0 to 1 is (L1 + L2)/pi + 3(L2 - L1)/pi * (x - 1/2).
+test ramp_inl-4.fit {S-bow: the fitted line is tilted by 3(L2 - L1)/pi over the window} -body {
+    set r [run [synth s_fit.dat -bow {s 1.0e-3 -0.6e-3}]]
+    set tilt [expr {3 * (-0.6e-3 - 1.0e-3) / $pi}]
+    set x [expr {($vstart + $step - $low) / ($high - $low)}]
+    list [near [dict get $r slope_mv_per_us] [expr {($slope + $tilt * $slope / ($high - $low)) * 1e-3}] 1e-5] \
+        [near [dict get $r release_mv] [expr {1.5 + ((1.0e-3 - 0.6e-3) / $pi + $tilt * ($x - 0.5)) * 1e3}] 1e-4]
+} -result {1 1}
 
 # --- 5. Truncated ---------------------------------------------------------
 
@@ -384,9 +377,9 @@ test ramp_inl-7.2 {the gate never rises} -body {
 
 # --- 8. As a command --------------------------------------------------------
 
-variable figure_re {^(inl_lsb|inl_peak_lsb|release_mv|lsb_mv|ramp_clocks) = (\S+)$}
+variable figure_re {^(inl_lsb|inl_peak_lsb|release_mv|lsb_mv|ramp_clocks|slope_mv_per_us) = (\S+)$}
 
-test ramp_inl-8.1 {a good file: the five lines, exit 0} -body {
+test ramp_inl-8.1 {a good file: the six lines, exit 0} -body {
     lassign [command $up] rc out err
     set lines [split $out \n]
     set names {}
@@ -404,10 +397,11 @@ test ramp_inl-8.1 {a good file: the five lines, exit 0} -body {
     set want [codes 1e-3]
     list $rc $err $ok $names \
         [near $got(inl_peak_lsb) $want [expr {0.02 * $want}]] \
-        [near $got(release_mv) 1.5 1e-5] \
+        [near $got(release_mv) [expr {1.5 + 2 / $pi}] 1e-4] \
         [near $got(lsb_mv) 0.390625 1e-6] \
-        [near $got(ramp_clocks) 1024 1e-2]
-} -result {0 {} 1 {inl_lsb inl_peak_lsb release_mv lsb_mv ramp_clocks} 1 1 1 1}
+        [near $got(ramp_clocks) 1024 1e-2] \
+        [near $got(slope_mv_per_us) 3.90625 1e-5]
+} -result {0 {} 1 {inl_lsb inl_peak_lsb release_mv lsb_mv ramp_clocks slope_mv_per_us} 1 1 1 1 1}
 
 test ramp_inl-8.2 {options on the command line} -body {
     lassign [command -clock 200e-9 -low 0.1 -high 0.5 $straight] rc out err
@@ -432,11 +426,12 @@ test ramp_inl-8.6 {no FILE: reads $SIGNOFF_DIR/ramp.dat} -setup {
     set ::env(SIGNOFF_DIR) $dir
 } -body {
     lassign [command] rc out err
-    list $rc $err [llength [split $out \n]] [regexp -line {^release_mv = 1.5$} $out]
+    list $rc $err [llength [split $out \n]] [regexp -line {^release_mv = 1.5$} $out] \
+        [regexp -line {^slope_mv_per_us = 3.90625$} $out]
 } -cleanup {
     unset -nocomplain ::env(SIGNOFF_DIR)
     removeDirectory signoff_run $tmp
-} -result {0 {} 5 1}
+} -result {0 {} 6 1 1}
 
 test ramp_inl-8.7 {no FILE and no SIGNOFF_DIR: exit 1} -setup {
     unset -nocomplain ::env(SIGNOFF_DIR)
@@ -447,6 +442,65 @@ test ramp_inl-8.7 {no FILE and no SIGNOFF_DIR: exit 1} -setup {
 test ramp_inl-8.8 {an unknown option: exit 1} -body {
     command -clk 1e-7 $straight
 } -match glob -result {1 {} {ramp_inl: unknown option "-clk"*}}
+
+# --- 9. The fitted line ------------------------------------------------------
+
+test ramp_inl-9.1 {a straight ramp: its release step and slope, in mV and in V} -body {
+    set r [run [synth line.dat -step 0.8e-3 -slope 4500.0]]
+    list [near [dict get $r release_mv] 0.8 1e-6] \
+        [near [dict get $r slope_mv_per_us] 4.5 1e-6] \
+        [near [dict get $r release_v] 0.8e-3 1e-9] \
+        [near [dict get $r slope_v_per_s] 4500.0 1e-3] \
+        [near [dict get $r lsb_mv] 0.45 1e-6] \
+        [expr {[dict get $r inl_lsb] < 1e-3}]
+} -result {1 1 1 1 1 1}
+
+test ramp_inl-9.2 {released below a start level of 0.08 V: a negative step} -body {
+    set r [run [synth below.dat -vstart 0.08 -step -0.7e-3 -tend 125e-6]]
+    list [near [dict get $r release_mv] -0.7 1e-6] \
+        [near [dict get $r slope_mv_per_us] 3.90625 1e-6]
+} -result {1 1}
+
+test ramp_inl-9.3 {twice the slope: twice slope_mv_per_us and lsb_mv, the same step} -body {
+    set r [run [synth double.dat -slope [expr {2 * $slope}]]]
+    list [near [dict get $r slope_mv_per_us] 7.8125 1e-6] \
+        [near [dict get $r lsb_mv] 0.78125 1e-6] \
+        [near [dict get $r ramp_clocks] 512 1e-3] \
+        [near [dict get $r release_mv] 1.5 1e-6]
+} -result {1 1 1 1}
+
+# 12.8 fC onto 25.6 pF settling with 250 ns after release: the ramp at the
+# release instant is vstart + 1.5 mV, the settled line there vstart + 2.0 mV.
+variable settled [synth settle.dat -settle {0.5e-3 250e-9}]
+
+test ramp_inl-9.4 {settling after release: the settled line, not the ramp at release} -body {
+    set r [run $settled]
+    list [near [dict get $r release_mv] 2.0 1e-4] \
+        [near [dict get $r slope_mv_per_us] 3.90625 1e-5] \
+        [near [dict get $r t_rel] $trel 1e-13] \
+        [expr {[dict get $r inl_lsb] < 1e-3}]
+} -result {1 1 1 1}
+
+test ramp_inl-9.5 {settling of the other sign: the line below the ramp at release} -body {
+    set r [run [synth settle_down.dat -settle {-0.5e-3 250e-9}]]
+    list [near [dict get $r release_mv] 1.0 1e-4] \
+        [near [dict get $r slope_mv_per_us] 3.90625 1e-5]
+} -result {1 1}
+
+test ramp_inl-9.6 {the model's own window and clock: the same line} -body {
+    set a [run $settled -low 0.2 -high 0.4]
+    set b [run $settled -clock 200e-9]
+    list [near [dict get $a release_mv] 2.0 1e-4] \
+        [near [dict get $a slope_mv_per_us] 3.90625 1e-5] \
+        [near [dict get $b release_mv] 2.0 1e-4] \
+        [near [dict get $b slope_mv_per_us] 3.90625 1e-5]
+} -result {1 1 1 1}
+
+test ramp_inl-9.7 {steps five times finer in the window's upper half do not weight the fit} -body {
+    set r [run [synth bow_fine.dat -bow {arc 1e-3} -fine 10e-9]]
+    list [near [dict get $r release_mv] [expr {1.5 + 2 / $pi}] 1e-4] \
+        [near [dict get $r slope_mv_per_us] 3.90625 1e-5]
+} -result {1 1}
 
 }
 
