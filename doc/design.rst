@@ -352,3 +352,29 @@ conversions in one transient, one 30 us slot each. vin steps at the start of a s
 the ramp is held in reset, start rises 0.45 us into the slot, and each conversion must end
 on its own done edge within 26 us of its release. A conversion that misses its slot fails
 the run, and the code is read 50 ns after done rises.
+
+logic_bench runs ramp_ctrl around the real-number model with the typical corner's
+parameters, and the bench itself drives comp where a case needs a trip in an exact clock.
+logic_reset holds rst_n from time 0, with every input at a known level, and counts the
+output bits that are unknown at each falling clock edge. Both drive ramp_ctrl only through
+its ports, so the flow bench runs logic_bench again on the routed netlist.
+
+Physical flow of ramp_ctrl
+--------------------------
+
+The flow bench runs the kit's stock OpenROAD-flow-scripts on ramp_ctrl with sg13g2_stdcell,
+with flow/config.mk as its design configuration, and times the routed design at the slow
+and fast Liberty with 5 % early and late derates (flow/ramp_ctrl.sdc). The clock is 100 ns,
+and start and the outputs get a fifth of it, counted from the mean clock arrival at the
+registers once the tree is built. comp and rst_n arrive at any time and enter their
+synchronisers, so each keeps a 10 ns bound on its wire and has no hold check. After routing
+the bench writes the slow corner's SDF, and logic_bench runs on the final netlist in Icarus
+with those delays.
+
+Real-number model
+-----------------
+
+model/adc_core_model.sv models the ramp core and the comparator with five parameters that
+the model bench takes from block runs at each corner. The datasheet gives its equation, its
+parameters at each corner, its agreement with the transistors and the full-code linearity
+that `make linearity` sweeps from it.

@@ -24,10 +24,11 @@ whether it comes from the schematic or the extracted core.
        vstart missed the transistors by more than 2 LSB.
      - The switch is sized for the step (1/0.13, about 1.2 kOhm at ss_cold), and the model
        takes the release level as a parameter of its own.
-     - ramp_inl prints release_mv at every corner. The model's case with a 1.1 mV start
-       offset comes with the model.
-     - release_mv is 0.17, 0.20 and 0.15 mV at tt, ss_cold and ff_hot on the extracted
-       core, below 0.6 LSB at every corner.
+     - ramp_inl prints release_mv at every corner, and the model bench takes it as the
+       model's release level at each corner, from the same fit.
+     - release_mv is 0.163, 0.199 and 0.154 mV at tt, ss_cold and ff_hot on the extracted
+       core, below 0.6 LSB at every corner. The model's codes agree with the transistors'
+       within 1 LSB at every corner (`signoff sim` of the model bench at each corner).
    * - R2
      - high
      - At vin = 0.100 V the comparator is high through reset, and count - latency wrapped
@@ -35,8 +36,12 @@ whether it comes from the schematic or the extracted core.
      - The synchroniser is held clear during reset, detection is armed at the latency, and
        the code is max(count - latency, 0).
      - The conversion bench converts 0.100 V at every corner, held by our own row
-       code_0100. The logic bench's cases come with the logic bench.
-     - Code 0 with done at tt, ss_cold and ff_hot.
+       code_0100. logic_bench holds comp high through reset and release (code 0), raises
+       it in each of the first three counting clocks (codes 0, 1 and 2), and converts
+       0.100 V through the model. The planted fault trip_armed_late arms detection a clock
+       late.
+     - Code 0 with done at tt, ss_cold and ff_hot. logic_bench passes every check, and
+       fails three of them under trip_armed_late (`make logic_bench`).
    * - R3
      - medium
      - At ss_cold the ramp takes 21.1 us from 0.1 to 0.175 V, so a 22 us window left one
@@ -53,7 +58,9 @@ whether it comes from the schematic or the extracted core.
      - The offset table keeps 1.4 LSB unspent and bias_gen is carried at 0.36 uW. Our
        comparator's first stage follows the ramp almost statically, so its delay is the
        first stage's lag plus the systematic offset, not the integrator time.
-     - The comparator_delay bench at every corner, held by our own rows at 300 ns.
+     - The comparator_delay bench at every corner, held by our own rows at 300 ns. The
+       model bench takes td from the same deck, on the 3.9 mV/us ramp at 0.125 and
+       0.175 V.
      - Delay 55 to 73 ns over the corners with the first comparator. After its resize for
        offset (R7, R13) the delay is 150 to 253 ns.
    * - R5
@@ -61,8 +68,12 @@ whether it comes from the schematic or the extracted core.
      - A trip after count 1022 or 1023 was synchronised after the window closed, so code
        1022 never occurred.
      - The count runs until count - latency reaches 1023, then the code saturates at 1023.
-     - The logic bench's cases and the model's DNL, which come with them.
-     - Not run yet. Listed in signoff/pending.
+     - logic_bench raises comp after counts 1021, 1022, 1023 and 1024 and never, and
+       expects 1021, 1022, 1023, 1023 and 1023. `make linearity` sweeps every code of
+       the model.
+     - logic_bench passes every check (`make logic_bench`). The model has every code from
+       2 to 1023 at every corner (`make linearity`), and code 1 is missing for the reason
+       given in the datasheet.
    * - R6
      - unproven
      - Whether a dozen whole-circuit transients fit CI's 30 minutes was not shown.
@@ -149,7 +160,8 @@ whether it comes from the schematic or the extracted core.
        the ramp, spread over 600 ns after release.
      - rst_ramp enters from the switch's outer side between two vssa shields. The coupling
        is read from the extraction.
-     - rst_coupling in signoff/ramp_core.toml, our own row at 0.5 fF.
+     - rst_coupling in signoff/ramp_core.toml, our own row at 0.5 fF. The model's release
+       level is the fitted line at release, which carries what settles after it.
      - 0.038 fF in all, every bit of it to ramp (`signoff run` of signoff/ramp_core.toml).
    * - R15
      - high

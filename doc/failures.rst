@@ -179,3 +179,13 @@ due. A reset and a new release during that wait went unseen, so the conversion a
 in the middle of a conversion got no comp edge and read 1023. The logic bench showed it with
 a reset at count 100 of a 0.300 V conversion. The wait now runs in a task of its own, forked
 from the release, and a trip that a later reset or release has overtaken is dropped.
+
+Model's INL line anchored at the release level
+----------------------------------------------
+
+The first full-code sweep drew the end-point line from code 2's transition. At ss_cold the
+comparator's delay is 2.5 clocks, so code 2 is only half wide and its lower transition sits
+at the release level, which the ramp sets and not the slope. The whole line moved by half an
+LSB and every code showed -0.5 LSB of INL. meas/model_linearity.tcl now finds the codes that
+share the release level as their lower transition, starts the line at the transition above
+them, and reports the first code's width on its own.

@@ -37,12 +37,24 @@ proc ::model_linearity::read_transitions {file} {
     return $levels
 }
 
-# DNL and INL of each code against the end-point line from first to the top transition
-# The codes below first, which no input above the release level reaches, are reported as
-# missing and left out of the line.
-proc ::model_linearity::measure {levels {first 2}} {
+# DNL and INL of each code against the end-point line over the ramp's own transitions
+# Inputs up to the release level read 0, and one just above it reads the code that the
+# comparator's delay gives, so that code and any below it share the release level as their
+# lower transition. That first code is cut short by the fraction of a clock in the delay,
+# so the line starts at the transition above it, and its width is reported on its own.
+proc ::model_linearity::measure {levels} {
     variable codes
     set top [expr {$codes - 1}]
+    set release [lindex $levels 1]
+    set rough [expr {([lindex $levels $top] - $release) / ($top - 1)}]
+    if {!($rough > 0)} {
+        Fail order "transitions do not rise from code 1 to code $top"
+    }
+    set first 1
+    while {$first < $top && [lindex $levels $first+1] - $release < 0.02 * $rough} {
+        incr first
+    }
+    incr first
     set lsb [expr {([lindex $levels $top] - [lindex $levels $first]) / ($top - $first)}]
     if {!($lsb > 0)} {
         Fail order "transitions do not rise from code $first to code $top"
@@ -56,7 +68,7 @@ proc ::model_linearity::measure {levels {first 2}} {
         set inl [expr {($level - [lindex $levels $first]) / $lsb - ($k - $first)}]
         set dnl {}
         if {$k < $top} {
-            set dnl [expr {([lindex $levels [expr {$k + 1}]] - $level) / $lsb - 1.0}]
+            set dnl [expr {([lindex $levels $k+1] - $level) / $lsb - 1.0}]
             if {$dnl <= -0.99} {
                 lappend missing $k
             }
@@ -71,7 +83,9 @@ proc ::model_linearity::measure {levels {first 2}} {
         }
         lappend rows [list $k $level $dnl $inl]
     }
-    dict create lsb_v $lsb rows $rows missing $missing dnl_worst $dnl_worst inl_worst $inl_worst
+    set width [expr {([lindex $levels $first] - [lindex $levels $first-1]) / $lsb}]
+    dict create lsb_v $lsb rows $rows missing $missing dnl_worst $dnl_worst inl_worst $inl_worst \
+        first_code [expr {$first - 1}] first_width $width
 }
 
 # The table, one code a line
@@ -102,9 +116,10 @@ proc ::model_linearity::main {argv} {
     set out [open $target w]
     puts $out [table $result]
     close $out
-    format "dnl_worst_lsb = %.4f\ninl_worst_lsb = %.4f\nlsb_mv = %.5f\nmissing_codes = %s" \
+    format "dnl_worst_lsb = %.4f\ninl_worst_lsb = %.4f\nlsb_mv = %.5f\nmissing_codes = %s\nfirst_code = %d\nfirst_code_width_lsb = %.3f" \
         [dict get $result dnl_worst] [dict get $result inl_worst] \
-        [expr {[dict get $result lsb_v] * 1e3}] [join [dict get $result missing] ,]
+        [expr {[dict get $result lsb_v] * 1e3}] [join [dict get $result missing] ,] \
+        [dict get $result first_code] [dict get $result first_width]
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

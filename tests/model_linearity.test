@@ -99,6 +99,31 @@ test missing-code {two transitions at one level: a missing code} -body {
     dict get [::model_linearity::measure [::model_linearity_test::levels {600 1.0}]] missing
 } -result {1 600}
 
+# Transitions of a converter whose comparator delay is DELAY clocks, so the code read just
+# above the release level is cut short by the fraction of a clock in the delay
+proc ::model_linearity_test::delayed {delay} {
+    set levels [list {}]
+    for {set k 1} {$k < 1024} {incr k} {
+        lappend levels [expr {0.1 + max(0.0, $k - $delay) * 0.4e-3}]
+    }
+    return $levels
+}
+
+proc ::model_linearity_test::first {levels} {
+    set r [::model_linearity::measure $levels]
+    list [dict get $r first_code] [format %.3f [dict get $r first_width]] \
+        [format %.4f [dict get $r dnl_worst]] [format %.4f [dict get $r inl_worst]] \
+        [dict get $r missing]
+}
+
+test first-code-2 {a delay of 2.5 clocks: code 2 half wide and left out, code 1 missing} -body {
+    ::model_linearity_test::first [::model_linearity_test::delayed 2.5]
+} -result {2 0.500 0.0000 0.0000 1}
+
+test first-code-1 {a delay of 1.6 clocks: code 1 0.4 wide and left out, none missing} -body {
+    ::model_linearity_test::first [::model_linearity_test::delayed 1.6]
+} -result {1 0.400 0.0000 0.0000 {}}
+
 test bow {a bow of 0.25 LSB at mid-scale is the INL} -body {
     set changes {}
     for {set k 3} {$k < 1023} {incr k} {
@@ -118,7 +143,9 @@ test table {the table has every code and the command prints the worst figures} -
 } -result {1025 {0 - - -} {399 0.2588000 0.5000 0.0000} {1023 0.5084000 - 0.0000} {dnl_worst_lsb = 0.5000
 inl_worst_lsb = 0.5000
 lsb_mv = 0.40000
-missing_codes = 1}}
+missing_codes = 1
+first_code = 2
+first_code_width_lsb = 1.000}}
 
 test missing-file {a missing file fails} -body {
     ::model_linearity::read_transitions [file join $::model_linearity_test::tmp none.txt]

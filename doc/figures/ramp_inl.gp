@@ -1,6 +1,7 @@
 # Ramp INL over the input range at each corner (gnuplot -e "folder='...'; output='...'")
 set terminal pngcairo size 720,400 font "sans,10"
 set output output
+set termoption noenhanced
 set grid
 set key top right horizontal
 set xlabel "ramp (V)"

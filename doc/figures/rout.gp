@@ -1,6 +1,7 @@
 # Ramp source output resistance over the ramp at each corner (gnuplot -e "folder='...'; output='...'")
 set terminal pngcairo size 720,400 font "sans,10"
 set output output
+set termoption noenhanced
 set grid
 set key bottom left horizontal
 set xlabel "ramp (V)"

@@ -46,7 +46,7 @@ of each bench at each corner, except rst_coupling and the area, which come from
 |---|---|---|---|---|---|
 | ramp source output resistance, lowest over 0.1 to 0.55 V (rout) | at least 15 GOhm | 86.0 | 52.5 | 103.0 | extraction |
 | ramp INL from 0.1 to 0.5 V, reset switch included (ramp_inl) | at most 0.5 LSB | 0.154 | 0.132 | 0.209 | extraction, comparator schematic |
-| ramp release level above vstart (ramp_inl) | none | 0.17 mV | 0.20 mV | 0.15 mV | extraction |
+| ramp release level above vstart, from the line fitted to the ramp (ramp_inl) | none | 0.163 mV | 0.199 mV | 0.154 mV | extraction |
 | ramp current against the reference, 30 mismatch samples (mirror) | within 8 % at 3 sigma | -3.4 to +4.1 % | | | schematic |
 | code for 0.125 V (conversion) | 56 to 72 at tt | 66 | 72 | 59 | extraction, comparator schematic |
 | code for 0.150 V (conversion) | none | 130 | 143 | 117 | as above |
@@ -63,7 +63,12 @@ of each bench at each corner, except rst_coupling and the area, which come from
 | whole ramp node with the switch open, lowest (node_rout, our own stretch row) | at least 15 GOhm | 70.2 | 52.5 | 2.0 | extraction |
 | reset switch leakage, largest over the ramp (node_rout) | none | 0.56 pA | 0.003 pA | 33.9 pA | extraction |
 | rst_ramp coupling into ramp, vg, d_ref and d_ramp (rst_coupling, our own row) | at most 0.5 fF | 0.038 fF | | | extraction |
-| model against transistors (model) | within 2 LSB | not built yet | | | |
+| largest code difference of the model to the transistors (model) | at most 2 LSB | 1 | 1 | 1 | model against the conversion |
+| failed checks of the logic bench (logic_bench) | 0 | 0 | | | RTL and model in Icarus |
+| unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
+| worst setup and hold slack, slow and fast Liberty, 5 % derate (flow) | at least 0 | 9.567 / 0.111 ns | | | routed netlist |
+| detailed-routing violations (flow) | 0 | 0 | | | routed netlist |
+| failed checks of the logic bench on the routed netlist (flow, our own row) | 0 | 0 | | | routed netlist in Icarus |
 
 ramp_core is DRC clean in the kit's deck and matches its schematic in LVS, as are its four
 leaves, and its area is 33,201 um2 (ramp_core.area_um2). The codes at ss_cold and ff_hot
@@ -76,31 +81,38 @@ switch would cost charge injection (design notes, Output resistance).
 ## Use
 
 We need the tools of the machine image (ngspice 45 with d_cosim, xschem, Magic, Netgen,
-KLayout with its Python module in $PYTHON_EXE, Icarus Verilog, Tcl 8.6 with tcllib, the
-ihp-sg13g2 kit under PDK_ROOT) and `signoff`, the project's sign-off command. Only a run
-whose last line reads SIGNOFF PASS is signed off. Until the whole specification is built,
-the run of signoff/sialia_ramp.toml ends SIGNOFF OPEN, and what is not met yet stands in
-signoff/pending.
+KLayout with its Python module in $PYTHON_EXE, Icarus Verilog, OpenROAD and Yosys with
+OpenROAD-flow-scripts under FLOW_HOME, Tcl 8.6 with tcllib, the ihp-sg13g2 kit under
+PDK_ROOT) and `signoff`, the project's sign-off command. Only a run whose last line reads
+SIGNOFF PASS is signed off, and anything not met stands in signoff/pending, which CI prints.
 
-The drawn core, written to build/gds/ramp_core.gds from the Magic scripts in layout/:
+On a fresh machine of that image, the set-up installs the Debian packages that it lacks
+(gnuplot only draws the datasheet's plots, and CI does without it), and the test is what CI
+runs:
 
-    make layout
+    apt-get install -y make rsync patch tcl tcllib gnuplot-nox
+    make test
 
-One conversion of the whole circuit at the typical corner (0.100, 0.125, 0.150 and 0.175 V):
+The test builds the netlists, the logic and the layout from source, runs the tcltest cases
+and our own layout rule check on the core, then `signoff run` of signoff/ramp_core.toml and
+of signoff/sialia_ramp.toml, whole. A clean clone's .ci/run took CI_TIME on 8 cores.
 
-    make conversion
+Each bench alone at the typical corner, through `signoff sim`, is a make target of its own
+name (`make rout`, `make ramp_inl`, `make conversion`, `make model`, `make logic_bench`,
+`make flow` and so on, and `make rst_coupling` for the core's configuration). `make layout`
+writes the drawn core to build/gds/ramp_core.gds from the Magic scripts in layout/.
+
+The datasheet's tables and plots come from a run folder that holds the model, ramp_inl and
+rout benches at every corner, by default build/signoff/sialia_ramp/spec of the last
+`signoff run`:
+
+    make linearity curves offset_sweep MODEL_RUN=build/signoff/sialia_ramp/spec
 
 Each block's shortest bench and one conversion at the crossings of the ranges (ss_cold with
-bcs passives, ff_hot with wcs passives, ff_hot at 1.08 V, ss_cold at 1.32 V), outside CI. It
-takes about 25 minutes, and its results are kept in the design notes:
+bcs passives, ff_hot with wcs passives, ff_hot at 1.08 V, ss_cold at 1.32 V) run outside CI.
+They take about 25 minutes, and their results are kept in the design notes:
 
     make crossings
-
-The tests, which CI runs (netlists, logic and layout from source, the tcltest cases, our own
-layout rule check on the core, then `signoff run` of signoff/ramp_core.toml and of
-signoff/sialia_ramp.toml, whole). A clean clone's .ci/run took 7 min 6 s on 8 cores:
-
-    make test
 
 ## Layout of the repository
 
@@ -109,8 +121,13 @@ signoff/sialia_ramp.toml, whole). A clean clone's .ci/run took 7 min 6 s on 8 co
 | cells | leaf cells as xschem schematics with their symbols, ramp_core.spice, adc_core.spice and sialia_ramp.spice above them |
 | layout | a Magic script for each drawn leaf and one for ramp_core |
 | rtl | ramp_ctrl, the conversion logic |
-| benches | ngspice decks, the shared fixture, the d_cosim wiring and the crossings configuration |
-| meas | the ramp INL measurement and the rst_ramp coupling (Tcl), the layout rule check (KLayout Python) |
+| model | the real-number model of the ramp core and the comparator |
+| flow | ramp_ctrl's configuration, constraints and hooks for OpenROAD-flow-scripts, and its figures |
+| benches | ngspice decks, the shared fixture, the d_cosim wiring, the crossings configuration, the model bench and the logic benches |
+| meas | the ramp INL measurement, the model's full-code linearity and the rst_ramp coupling (Tcl), the layout rule check (KLayout Python) |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults |
 | signoff | the two configurations, the locked limits and the pending list |
-| doc | the design notes, the design review table, the failure notes and the layout picture |
+| doc | the datasheet, the design notes, the design review table, the failure notes, the plots and the scripts that draw them |
+| mk | the make targets of the layout, logic, model, flow and crossings |
+
+The project is licensed under the Apache License 2.0 (LICENSE).
