@@ -323,9 +323,15 @@ Each fault is a patch that signoff applies to a copy of the project.
      - LVS of ramp_core
    * - comparator_buffer_inverting
      - comp reaches the logic through the kit's inv_1 in place of buf_1 in the top netlist,
-       so every conversion reads 0
-     - model_agreement, since the model's block runs don't place the top and only the
-       transistor conversion moves
+       so the logic sees comp inverted
+     - not counted. The 0.100 V conversion runs to full scale past its slot, so the
+       conversion and model benches stop with an error and print no figure, which signoff
+       does not take as a catch (listed in signoff/pending)
+   * - tail_single_unit
+     - the comparator's tail MT left at the multiplier of 1 that a placed device starts
+       with, in place of 12
+     - comparator_delay_0125, whose delay reaches 1.30 us at tt. The model's td comes from
+       the same deck
    * - nominal_capacitance
      - the model's time constant written with the nominal 25.6 pF in place of its
        CAPACITANCE parameter

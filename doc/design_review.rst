@@ -152,7 +152,7 @@ whether it comes from the schematic or the extracted core.
        run in moderate inversion, the second stage shares their channel length, and the
        tail rose to 12 units.
      - comparator_delay at every corner, comparator_offset at tt.
-     - Delay 202, 253 and 150 ns at 0.125 V and 212, 253 and 171 ns at 0.175 V at tt,
+     - Delay 202, 246 and 150 ns at 0.125 V and 212, 253 and 171 ns at 0.175 V at tt,
        ss_cold and ff_hot (schematic comparator, extracted core).
    * - R14
      - medium

@@ -56,7 +56,7 @@ of each bench at each corner, except rst_coupling and the area, which come from
 | code for 0.100 V (conversion, our own row) | 0 | 0 | 0 | 0 | as above |
 | margin of the slowest conversion to the 26 us timeout (conversion) | none | 6.3 us | 4.3 us | 8.2 us | as above |
 | analog supply power over a conversion of 0.3 V (power) | at most 4 uW at tt | 2.43 uW | | | as above |
-| comparator delay at 0.125 / 0.175 V (comparator_delay, our own rows) | at most 300 ns | 202 / 212 ns | 253 / 253 ns | 150 / 171 ns | as above |
+| comparator delay at 0.125 / 0.175 V (comparator_delay, our own rows) | at most 300 ns | 202 / 212 ns | 246 / 253 ns | 150 / 171 ns | as above |
 | comparator offset, 30 mismatch samples (comparator_offset, our own row) | within 3.125 mV at 3 sigma | -2.42 to +2.32 mV | | | schematic |
 | comparator offset without mismatch (comparator_offset) | none | +0.04 mV | +0.13 mV | -0.09 mV | schematic |
 | largest gap of the Rout formula to .ac (rout_formula, our own row) | at most 10 % | 0.14 % | 0.06 % | 0.33 % | schematic |
