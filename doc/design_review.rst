@@ -81,7 +81,9 @@ whether it comes from the schematic or the extracted core.
      - The conversion bench at ss_cold, four conversions in one transient.
      - 4 min 35 s of CPU on one thread at ss_cold (about 6 min at tt), so the whole-circuit
        benches fit CI. With the drawn core and its configuration, a clean-clone .ci/run took
-       7 min 6 s of wall time on 8 cores (24 min of CPU).
+       7 min 6 s of wall time on 8 cores (24 min of CPU). With the model bench, the
+       logic, the flow and their faults, which rerun the model bench at every corner, it
+       took 20 min 6 s.
    * - S1
      - high
      - No assembled core is drawn, so the two rows held on the extracted core could pass

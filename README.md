@@ -95,7 +95,9 @@ runs:
 
 The test builds the netlists, the logic and the layout from source, runs the tcltest cases
 and our own layout rule check on the core, then `signoff run` of signoff/ramp_core.toml and
-of signoff/sialia_ramp.toml, whole. A clean clone's .ci/run took CI_TIME on 8 cores.
+of signoff/sialia_ramp.toml, whole. A clean clone's .ci/run took 20 min 6 s on 8 cores, and
+the run of signoff/sialia_ramp.toml ended SIGNOFF OPEN for the one planted fault that
+signoff/pending lists.
 
 Each bench alone at the typical corner, through `signoff sim`, is a make target of its own
 name (`make rout`, `make ramp_inl`, `make conversion`, `make model`, `make logic_bench`,
