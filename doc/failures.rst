@@ -189,3 +189,14 @@ at the release level, which the ramp sets and not the slope. The whole line move
 LSB and every code showed -0.5 LSB of INL. meas/model_linearity.tcl now finds the codes that
 share the release level as their lower transition, starts the line at the transition above
 them, and reports the first code's width on its own.
+
+Inverting comparator buffer fault stopping its benches
+------------------------------------------------------
+
+The planted fault comparator_buffer_inverting was meant to drive every code to 0, so that
+model_agreement would fail with a figure. The first input of the conversion, 0.100 V, lies
+below the release level, so with comp inverted the logic saw it low from the release on and
+counted to full scale, past the conversion's 26 us slot. The conversion and model benches then
+stop with their missing-done error and print no figure, and signoff doesn't take an error as a
+catch. The missing-done rule stays as it is, so the fault stays in and is listed as a miss in
+signoff/pending, and tail_single_unit is the circuit fault that moves a figure of the model.

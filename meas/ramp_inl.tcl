@@ -87,7 +87,8 @@ proc ::ramp_inl::Options {args} {
 #
 # Measure a dict from read_data. Returns the printed figures, t_rel, t_low, t_high (s),
 # the fitted line as slope_v_per_s and release_v (V at t_rel less the start level),
-# window_samples and inl_peak_v (the ramp at the INL peak, V).
+# window_samples, inl_peak_v (the ramp at the INL peak, V) and curve, the window's samples
+# as ramp voltage and INL in turn.
 proc ::ramp_inl::measure {data args} {
     variable min_window
     lassign [Options {*}$args] clock low high
@@ -115,13 +116,14 @@ proc ::ramp_inl::measure {data args} {
     set span [expr {$t_high - $t_low}]
 
     # INL of each sample in the window, in codes; the window's points for the fit.
-    lassign {0 -1.0 0.0 {}} count worst peak peak_v
+    lassign {0 -1.0 0.0 {} {}} count worst peak peak_v curve
     set points [list $t_low $low]
     foreach ti [lrange $t $k end] vi [lrange $v $k end] {
         if {$ti < $t_low} continue
         if {$ti > $t_high} break
         set inl [expr {($t_low + ($vi - $low) / ($high - $low) * $span - $ti) / $clock}]
         incr count
+        lappend curve $vi $inl
         if {abs($inl) > $worst} {lassign [list [expr {abs($inl)}] $inl $vi] worst peak peak_v}
         lappend points $ti $vi
     }
@@ -147,7 +149,8 @@ proc ::ramp_inl::measure {data args} {
     return [dict create inl_lsb $worst inl_peak_lsb $peak release_mv [expr {$release_v * 1e3}] \
         lsb_mv [expr {($high - $low) / $span * $clock * 1e3}] ramp_clocks [expr {$span / $clock}] \
         slope_mv_per_us [expr {$b * 1e-3}] t_rel $rel(t) t_low $t_low t_high $t_high \
-        slope_v_per_s $b release_v $release_v window_samples $count inl_peak_v $peak_v]
+        slope_v_per_s $b release_v $release_v window_samples $count inl_peak_v $peak_v \
+        curve $curve]
 }
 
 # The printed lines, `name = number`, for a dict from measure.

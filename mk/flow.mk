@@ -15,7 +15,7 @@ GATE_BENCH := benches/logic_bench.sv
 GATE_SOURCES := $(GATE_BENCH) model/adc_core_model.sv
 GATE_TOP := logic_bench
 
-.PHONY: run_flow flow_figures flow_layout flow_gates
+.PHONY: run_flow flow_figures
 
 # The bench: a fresh run, since the flow's own steps don't follow our sources, and its figures.
 # Only the figures go to stdout; the tools write their logs under build/flow.
@@ -26,12 +26,6 @@ run_flow:
 flow_figures: $(FLOW_WORK)/timing.txt $(FLOW_RESULTS)/6_final.odb $(FLOW_GATES)/logic_bench.log
 	@tclsh flow/figures.tcl $(FLOW_WORK)/timing.txt $(FLOW_REPORTS)/5_route_drc.rpt \
 	  $(FLOW_GATES)/logic_bench.log
-
-flow_layout: $(FLOW_RESULTS)/6_final.odb
-
-# The logic bench on the final netlist, with the slow corner's delays
-flow_gates: $(FLOW_GATES)/logic_bench.log
-	@grep '^failures = ' $<
 
 # A changed source reruns the whole flow.
 $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)

@@ -4,7 +4,8 @@
 # configuration: `make test` leaves them in build/signoff/sialia_ramp/spec.
 MODEL_RUN ?= build/signoff/sialia_ramp/spec
 MODEL_CORNERS := tt ss_cold ff_hot
-MODEL_SOURCES := model/adc_core_model.sv rtl/ramp_ctrl.sv benches/model/model_linearity.sv
+MODEL_SOURCES := model/adc_core_model.sv rtl/ramp_ctrl.sv benches/model/model_adc.sv \
+  benches/model/model_linearity.sv
 
 .PHONY: linearity curves
 linearity: doc/model_linearity.png
@@ -27,7 +28,8 @@ doc/model_linearity.png: $(MODEL_CORNERS:%=build/model/linearity_%.txt) doc/figu
 # The model's codes at each corner with the comparator's offset at about its 3 sigma
 # (comparator_offset), either way, and without it
 OFFSETS := -2.5e-3 0 2.5e-3
-CONVERSION_SOURCES := model/adc_core_model.sv rtl/ramp_ctrl.sv benches/model/model_conversion.sv
+CONVERSION_SOURCES := model/adc_core_model.sv rtl/ramp_ctrl.sv benches/model/model_adc.sv \
+  benches/model/model_conversion.sv
 
 .PHONY: offset_sweep
 offset_sweep: $(MODEL_CORNERS:%=build/model/offset_%.txt)

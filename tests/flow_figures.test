@@ -91,33 +91,33 @@ test flow_figures-2.5 {a missing report} -body {
 # Gate-level logic bench
 
 test flow_figures-3.1 {a passing run} -body {
-    ::flow_figures::gate_failures [::flow_figures_test::case gates_pass.log]
+    ::flow_figures::gate_failures [::flow_figures_test::case gates_pass.txt]
 } -result 0
 
 test flow_figures-3.2 {a failing run} -body {
-    ::flow_figures::gate_failures [::flow_figures_test::case gates_fail.log]
+    ::flow_figures::gate_failures [::flow_figures_test::case gates_fail.txt]
 } -result 1
 
 test flow_figures-3.3 {delays not taken} -body {
-    ::flow_figures::gate_failures [::flow_figures_test::case gates_sdf_error.log]
+    ::flow_figures::gate_failures [::flow_figures_test::case gates_sdf_error.txt]
 } -returnCodes error -match glob -result {*did not take its delays*}
 
 test flow_figures-3.4 {no count} -body {
-    ::flow_figures::gate_failures [::flow_figures_test::case gates_no_count.log]
+    ::flow_figures::gate_failures [::flow_figures_test::case gates_no_count.txt]
 } -returnCodes error -match glob -result {*has 0 lines "failures = N", not one}
 
 test flow_figures-3.5 {two counts} -body {
-    ::flow_figures::gate_failures [::flow_figures_test::case gates_twice.log]
+    ::flow_figures::gate_failures [::flow_figures_test::case gates_twice.txt]
 } -returnCodes error -match glob -result {*has 2 lines "failures = N", not one}
 
 # The command
 
 test flow_figures-4.1 {every figure, exit 0} -body {
-    ::flow_figures_test::run timing_good.txt route_clean.rpt gates_pass.log
+    ::flow_figures_test::run timing_good.txt route_clean.rpt gates_pass.txt
 } -result [list 0 "setup_slack_ns = 9.567\nhold_slack_ns = 0.111\nroute_violations = 0\ngate_failures = 0" {}]
 
 test flow_figures-4.2 {an unreadable report: the other figures, its error, exit 1} -body {
-    lassign [::flow_figures_test::run timing_good.txt route_no_bbox.rpt gates_pass.log] \
+    lassign [::flow_figures_test::run timing_good.txt route_no_bbox.rpt gates_pass.txt] \
         code output errors
     list $code [regexp {route_violations} $output] [regexp {gate_failures = 0} $output] \
         [regexp {no bbox} $errors]

@@ -227,6 +227,15 @@ test ramp_inl-2.1 {upward bow: positive peak of B/(S*clock)} -body {
         [near [dict get $r inl_peak_v] [expr {0.3 + 1e-3}] 1e-3]
 } -result {1 1 1}
 
+test ramp_inl-2.4 {upward bow: the curve holds each window sample, its largest INL the peak} -body {
+    set r [run $up]
+    set curve [dict get $r curve]
+    set largest [tcl::mathfunc::max {*}[lmap {volts inl} $curve {set inl}]]
+    list [expr {[llength $curve] == 2 * [dict get $r window_samples]}] \
+        [near $largest [dict get $r inl_peak_lsb] 1e-12] \
+        [expr {[lindex $curve 0] >= 0.1 && [lindex $curve end-1] <= 0.5}]
+} -result {1 1 1}
+
 # The least-squares line of B*sin(pi*x) over the window is the constant 2B/pi.
 test ramp_inl-2.2 {upward bow: end points and LSB unchanged, the fitted line 2B/pi up} -body {
     set r [run $up]

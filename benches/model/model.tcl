@@ -128,6 +128,7 @@ proc ::model_bench::main {} {
     if {[catch {
         exec iverilog -g2012 -o model.vvp {*}$options \
             [file join $root model adc_core_model.sv] [file join $root rtl ramp_ctrl.sv] \
+            [file join $root benches model model_adc.sv] \
             [file join $root benches model model_conversion.sv] 2>@1
         exec vvp -n model.vvp > model.log 2>@1
     } message]} {

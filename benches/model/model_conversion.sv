@@ -17,7 +17,6 @@ module model_conversion;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
-    logic       comp;
     logic       rst_ramp;
     logic       done;
     logic [9:0] code;
@@ -27,25 +26,19 @@ module model_conversion;
     real inputs[4] = '{0.100, 0.125, 0.150, 0.175};
     string names[4] = '{"code_0100", "code_0125", "code_0150", "code_0175"};
 
-    adc_core_model #(
+    model_adc #(
         .CURRENT(CURRENT),
         .CAPACITANCE(CAPACITANCE),
         .ROUT(ROUT),
         .DELAY(DELAY),
         .RELEASE(RELEASE),
         .OFFSET(OFFSET)
-    ) core (
-        .vin(vin),
-        .vstart(vstart),
-        .rst_ramp(rst_ramp),
-        .comp(comp)
-    );
-
-    ramp_ctrl control (
+    ) adc (
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
-        .comp(comp),
+        .vin(vin),
+        .vstart(vstart),
         .rst_ramp(rst_ramp),
         .code(code),
         .done(done)

@@ -19,32 +19,25 @@ module model_linearity;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
-    logic       comp;
     logic       rst_ramp;
     logic       done;
     logic [9:0] code;
     real        vin = VSTART;
     real        vstart = VSTART;
 
-    adc_core_model #(
+    model_adc #(
         .CURRENT(CURRENT),
         .CAPACITANCE(CAPACITANCE),
         .ROUT(ROUT),
         .DELAY(DELAY),
         .RELEASE(RELEASE),
         .OFFSET(OFFSET)
-    ) core (
-        .vin(vin),
-        .vstart(vstart),
-        .rst_ramp(rst_ramp),
-        .comp(comp)
-    );
-
-    ramp_ctrl control (
+    ) adc (
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
-        .comp(comp),
+        .vin(vin),
+        .vstart(vstart),
         .rst_ramp(rst_ramp),
         .code(code),
         .done(done)

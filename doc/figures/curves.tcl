@@ -12,16 +12,9 @@ proc write_columns {file rows} {
 
 # INL of each sample against the end-point line, in codes, over the ramp voltage
 proc inl_curve {data} {
-    set result [::ramp_inl::measure $data]
-    set t_low [dict get $result t_low]
-    set span [expr {[dict get $result t_high] - $t_low}]
-    set rows {}
-    foreach t [dict get $data t] v [dict get $data v] {
-        if {$t < $t_low || $t > $t_low + $span} continue
-        set inl [expr {($t_low + ($v - 0.1) / 0.4 * $span - $t) / 100e-9}]
-        lappend rows [list [format %.6f $v] [format %.5f $inl]]
+    lmap {volts inl} [dict get [::ramp_inl::measure $data] curve] {
+        list [format %.6f $volts] [format %.5f $inl]
     }
-    return $rows
 }
 
 # The table that rout.sp prints: index, ramp voltage, Rout in GOhm
