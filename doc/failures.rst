@@ -200,3 +200,13 @@ counted to full scale, past the conversion's 26 us slot. The conversion and mode
 stop with their missing-done error and print no figure, and signoff doesn't take an error as a
 catch. The missing-done rule stays as it is, so the fault stays in and is listed as a miss in
 signoff/pending, and tail_single_unit is the circuit fault that moves a figure of the model.
+
+Model bench losing its logic in a folder with capitals
+------------------------------------------------------
+
+The model bench wrote the project's absolute path into d_cosim's sim_args, and ngspice
+lowercases the deck, that path included. In a clone under a temporary folder with capitals,
+Icarus couldn't open ramp_ctrl.vvp, the logic's outputs stayed frozen, and the transistor
+conversion at tt ran into the bench's 20 minute limit, while those at ss_cold and ff_hot
+ended with missing done. The bench now links each file that d_cosim loads into its working
+folder and names the link, as signoff does for its own decks.

@@ -49,4 +49,31 @@ test difference-last {the largest gap is the last code's, model high} -body {
         {code_0125 65 code_0150 131 code_0175 198}
 } -result 4
 
+# A root with capitals, as a temporary folder often has, which ngspice would lowercase
+test expand-cosim {includes inlined, and d_cosim's file reached through a link in the folder} -setup {
+    set saved $::model_bench::root
+    set here [pwd]
+    set base [file join [temporaryDirectory] model_expand.[pid]]
+    set ::model_bench::root [file join $base Root.CaseTest]
+    file mkdir [file join $::model_bench::root build logic] [file join $base work]
+    set out [open [file join $::model_bench::root build logic Ramp_Ctrl.vvp] w]
+    puts $out vvp
+    close $out
+    set out [open [file join $::model_bench::root deck.sp] w]
+    puts $out "title\n.include \$ROOT/logic.sp\n.end"
+    close $out
+    set out [open [file join $::model_bench::root logic.sp] w]
+    puts $out ".model m d_cosim (simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/logic/Ramp_Ctrl.vvp\"\])"
+    close $out
+    cd [file join $base work]
+} -body {
+    set lines [::model_bench::expand deck.sp]
+    list [lindex $lines 1] [file readlink cosim_ramp_ctrl.vvp] [file exists cosim_ramp_ctrl.vvp]
+} -cleanup {
+    cd $here
+    file delete -force $base
+    set ::model_bench::root $saved
+} -result [list {.model m d_cosim (simulation="ivlng" sim_args=["./cosim_ramp_ctrl.vvp"])} \
+    [file join [temporaryDirectory] model_expand.[pid] Root.CaseTest build logic Ramp_Ctrl.vvp] 1]
+
 cleanupTests

@@ -59,7 +59,9 @@ proc ::model_bench::difference {transistor model} {
 }
 
 # A project file's lines, with its includes of project files in place and $ROOT and $PDK_ROOT
-# written out, since d_cosim takes its library path as it stands
+# written out, since d_cosim takes its library path as it stands.
+# ngspice lowercases the deck, d_cosim's path too, so each file that d_cosim loads gets a link
+# in the working folder and the deck names the link.
 proc ::model_bench::expand {file} {
     global env
     variable root
@@ -70,9 +72,15 @@ proc ::model_bench::expand {file} {
     foreach line $lines {
         if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> inner]} {
             lappend result {*}[expand $inner]
-        } else {
-            lappend result [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
+            continue
         }
+        if {[regexp {sim_args=\["\$ROOT/([^"]+)"\]} $line -> target]} {
+            set link cosim_[string tolower [file tail $target]]
+            file delete $link
+            file link -symbolic $link [file join $root $target]
+            set line [string map [list "\$ROOT/$target" ./$link] $line]
+        }
+        lappend result [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
     }
     return $result
 }
