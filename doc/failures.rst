@@ -210,3 +210,22 @@ Icarus couldn't open ramp_ctrl.vvp, the logic's outputs stayed frozen, and the t
 conversion at tt ran into the bench's 20 minute limit, while those at ss_cold and ff_hot
 ended with missing done. The bench now links each file that d_cosim loads into its working
 folder and names the link, as signoff does for its own decks.
+
+Hand-over charge above its budget line
+--------------------------------------
+
+The handover bench leaves the ramp 0.44, 0.41 and 0.45 LSB behind at tt, ss_cold and ff_hot
+after the comparator trips at 0.175 V, against the offset budget's +0.4 LSB for the pair's
+hand-over (0.42, 0.40 and 0.43 LSB at the trip itself). The pair runs in weak inversion, so its
+tail current starts to move over to M2 some 75 mV below the input, and at tt the ramp is already
+0.01 LSB behind 1 us after release. The handover_shift row stays at the budget's 0.4 LSB and is
+missed at every corner. The comparator is unchanged so far, so the worst sum at code 192 is
++7.05 LSB, with 0.95 LSB unspent rather than 1.
+
+Bench holder drawing from the reference
+---------------------------------------
+
+In the first startup bench the NMOS that holds vg at 0, a 1/1 device with its gate on vssa once
+released, drew about 6 nA from iref at ff_hot. Every start then settled at 106.2 nA of ramp
+current rather than 100.1 nA. Both holders now take their gates 0.3 V beyond their rails when
+they are off.
