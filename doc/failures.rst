@@ -219,8 +219,8 @@ after the comparator trips at 0.175 V, against the offset budget's +0.4 LSB for 
 hand-over (0.42, 0.40 and 0.43 LSB at the trip itself). The pair runs in weak inversion, so its
 tail current starts to move over to M2 some 75 mV below the input, and at tt the ramp is already
 0.01 LSB behind 1 us after release. The handover_shift row stays at the budget's 0.4 LSB and is
-missed at every corner. The comparator is unchanged so far, so the worst sum at code 192 is
-+7.05 LSB, with 0.95 LSB unspent rather than 1.
+missed at every corner. The comparator is unchanged so far, so at tt the worst sum at code 192
+is +7.04 LSB, with 0.96 LSB unspent rather than 1.
 
 Bench holder drawing from the reference
 ---------------------------------------
