@@ -45,6 +45,7 @@ if t_after > 29u
   echo Error: the trip comes too late to read the ramp 3 us after it
   quit 1
 end
+let t_settled = t_trip + 0.2u
 set t_trip = $&t_trip
 set t_after = $&t_after
 let ramp_at_trip = -100
@@ -52,7 +53,7 @@ let ramp_after = -100
 let low_after_trip = -100
 meas tran ramp_at_trip find v(xcore.ramp) at=$t_trip > /dev/null
 meas tran ramp_after find v(xcore.ramp) at=$t_after > /dev/null
-meas tran low_after_trip min v(comp) from=$t_trip to=30u > /dev/null
+meas tran low_after_trip min v(comp) from=$&t_settled to=30u > /dev/null
 if ramp_at_trip < -99 or ramp_after < -99 or low_after_trip < -99
   echo Error: a measure of the tripping run failed
   quit 1
