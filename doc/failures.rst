@@ -218,9 +218,10 @@ The handover bench leaves the ramp 0.44, 0.41 and 0.45 LSB behind at tt, ss_cold
 after the comparator trips at 0.175 V, against the offset budget's +0.4 LSB for the pair's
 hand-over (0.42, 0.40 and 0.43 LSB at the trip itself). The pair runs in weak inversion, so its
 tail current starts to move over to M2 some 75 mV below the input, and at tt the ramp is already
-0.01 LSB behind 1 us after release. The handover_shift row stays at the budget's 0.4 LSB and is
-missed at every corner. The comparator is unchanged so far, so at tt the worst sum at code 192
-is +7.04 LSB, with 0.96 LSB unspent rather than 1.
+0.01 LSB behind 1 us after release. A smaller pair would take less charge but give more
+offset, which costs far more than the 0.05 LSB here, so the comparator stays as it is. The
+offset budget takes the measured figure, and the handover_shift row holds it at 0.5 LSB. The
+worst sum at code 192 is then +7.1 LSB, with 0.9 LSB unspent where the plan kept 1.
 
 Bench holder drawing from the reference
 ---------------------------------------
