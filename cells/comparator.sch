@@ -160,19 +160,3 @@ T {bias decoupling, 1.2 pF. The second stage's swing
 kicks vbp_comp through M6, which moved the tail
 current enough to make the comparator oscillate
 with its inputs held 0.2 mV apart.} 1130 -360 0 0 0.2 0.2 {}
-T {Wire load estimates, 1 fF from each signal net to vssa} 280 400 0 0 0.2 0.2 {}
-C {capa.sym} 300 330 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 300 300 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} 300 360 0 0 {name=l2 lab=vssa}
-C {capa.sym} 400 330 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 400 300 0 0 {name=l3 lab=x1}
-C {lab_pin.sym} 400 360 0 0 {name=l4 lab=vssa}
-C {capa.sym} 500 330 0 0 {name=CW3 m=1 value=1f}
-C {lab_pin.sym} 500 300 0 0 {name=l5 lab=o1}
-C {lab_pin.sym} 500 360 0 0 {name=l6 lab=vssa}
-C {capa.sym} 600 330 0 0 {name=CW4 m=1 value=1f}
-C {lab_pin.sym} 600 300 0 0 {name=l7 lab=o2}
-C {lab_pin.sym} 600 360 0 0 {name=l8 lab=vssa}
-C {capa.sym} 700 330 0 0 {name=CW5 m=1 value=1f}
-C {lab_pin.sym} 700 300 0 0 {name=l9 lab=out}
-C {lab_pin.sym} 700 360 0 0 {name=l10 lab=vssa}

@@ -5,7 +5,7 @@ DRAWN := mirror_array ramp_source bias_gen ramp_cap
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 .PHONY: layout
-layout: build/gds/ramp_core.gds
+layout: build/gds/ramp_core.gds build/gds/comparator.gds
 
 # Each script saves its cell and the generators' cells under build/layout and writes
 # build/gds/CELL.gds.
