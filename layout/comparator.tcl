@@ -253,7 +253,6 @@ set tail_x0 36.0
 set tail_y0 20.3
 set tail_pitch 3.0
 set tail_row 3.2
-set tail_rows [expr {($tail_units + 3) / 4}]
 for {set k 0} {$k < $tail_units} {incr k} {
     set x [expr {$tail_x0 + ($k % 4) * $tail_pitch}]
     set y [expr {$tail_y0 + ($k / 4) * $tail_row}]
