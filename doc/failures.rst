@@ -210,3 +210,10 @@ Icarus couldn't open ramp_ctrl.vvp, the logic's outputs stayed frozen, and the t
 conversion at tt ran into the bench's 20 minute limit, while those at ss_cold and ff_hot
 ended with missing done. The bench now links each file that d_cosim loads into its working
 folder and names the link, as signoff does for its own decks.
+
+Stacked vias failing M2.d
+-------------------------
+
+Where the comparator's script stacked a Via1 and a Via2 (on the M6 gates and on the drains of
+M7 and M8), the 0.3 um Metal2 pad between them was 0.09 um2, below the 0.144 um2 minimum of
+M2.d. Those pads are now 0.4 um square.
