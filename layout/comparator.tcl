@@ -43,7 +43,7 @@ set height 49.4
 # orientation. The middle strip of a cell is the drain that its two fingers share, and the
 # outer strips are sources on tail. Drains leave downwards and gates upwards on stubs of equal
 # length that cross both tracks, and only the via differs.
-set pair_y 13.0
+set pair_y 13.6
 set pair_x {11.6 17.2 22.8 28.4}
 set pair_role {inp inn inn inp}
 set dummy_x {7.4 32.6}
@@ -54,12 +54,12 @@ foreach x $dummy_x side {left right} {
     place comparator_pair_dummy pair_dummy_$side $x $pair_y
 }
 
-set x1_y 10.3
+set x1_y [expr {$pair_y - 2.7}]
 set o1_y 9.5
 set stub_bottom 9.2
-set inn_y 16.3
-set inp_y 17.1
-set tail_y 13.0
+set inn_y [expr {$pair_y + 3.3}]
+set inp_y [expr {$pair_y + 4.1}]
+set tail_y $pair_y
 set pair_bottom [expr {$pair_y - 2.025}]
 set gate_top [expr {$pair_y + 2.45}]
 set gate_via_y [expr {$pair_y + 2.3}]
@@ -106,9 +106,9 @@ rect nwell 4.2 [expr {$pair_y - 2.5}] 35.8 [expr {$pair_y + 2.6}]
 rect metal2 4.85 [expr {$tail_y - 0.15}] 35.15 [expr {$tail_y + 0.15}]
 
 # Drain and gate tracks
-# o1 is the slow node, so its track spans the four stubs and no more than M5's gate needs.
+# o1 is the slow node, so its track spans the four stubs and no more, 1.1 um below the x1
+# track, which is drawn with its drop further down.
 rect metal2 11.45 [expr {$o1_y - 0.15}] 28.55 [expr {$o1_y + 0.15}]
-rect metal2 11.45 [expr {$x1_y - 0.15}] 32.15 [expr {$x1_y + 0.15}]
 rect metal3 11.45 [expr {$inn_y - 0.2}] $width [expr {$inn_y + 0.2}]
 rect metal3 11.45 [expr {$inp_y - 0.2}] 50.2 [expr {$inp_y + 0.2}]
 
@@ -118,7 +118,8 @@ rect metal3 11.45 [expr {$inp_y - 0.2}] 50.2 [expr {$inp_y + 0.2}]
 # the others meet on two Metal2 tracks under the row.
 set mirror_y 5.9
 set mirror_x0 18.0
-set pitch 3.5
+# The 3.8 um pitch keeps M4a's drain, on o1, 0.66 um from the source strip beside it.
+set pitch 3.8
 for {set i 0} {$i < 10} {incr i} {
     place comparator_mirror mirror_$i [expr {$mirror_x0 + $i * $pitch}] $mirror_y
 }
@@ -166,17 +167,18 @@ foreach i {0 9} {
 }
 
 # x1 and o1 down from the pair
-set x1_drop 32.0
+set x1_drop [expr {$mirror_x0 + 4 * $pitch}]
 via1 $x1_drop [expr {$bar_bottom - 0.02}]
 rect metal2 [expr {$x1_drop - 0.15}] [expr {$bar_bottom - 0.17}] [expr {$x1_drop + 0.15}] [expr {$x1_y + 0.15}]
+rect metal2 11.45 [expr {$x1_y - 0.15}] [expr {$x1_drop + 0.15}] [expr {$x1_y + 0.15}]
 set o1_drop [drain_x 2]
 via1 $o1_drop 7.6
 rect metal2 [expr {$o1_drop - 0.15}] 7.45 [expr {$o1_drop + 0.15}] [expr {$o1_y + 0.15}]
 
 # vssa rail with its substrate taps
-rect metal1 0 0 51.5 1.0
-rect ptap 14.8 0.05 51.2 0.95
-rect ptapc 15.0 0.3 51.0 0.7
+rect metal1 0 0 53.4 1.0
+rect ptap 14.8 0.05 53.2 0.95
+rect ptapc 15.0 0.3 53.0 0.7
 
 # Second stage
 # M5 and M8 sit next to the mirror under the o1 track, and M6 and M7 in their own n-well on
