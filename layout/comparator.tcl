@@ -24,7 +24,7 @@ proc net_label {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-start_cell comparator comparator_pair comparator_pair_dummy comparator_mirror comparator_tail
+start_cell comparator comparator_pair comparator_pair_dummy comparator_mirror comparator_bias_unit
 
 # Units
 # Every unit is contacted on its gate at the top only, so its drain and source leave at the
@@ -33,7 +33,7 @@ set plain {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 unit_cell comparator_pair pmos 4 2 nf 2 {*}$plain
 unit_cell comparator_pair_dummy pmos 4 2 {*}$plain
 unit_cell comparator_mirror nmos 5 2.5 {*}$plain
-unit_cell comparator_tail pmos 1 2 {*}$plain
+unit_cell comparator_bias_unit pmos 1 2 {*}$plain
 
 set width 54.0
 set height 49.4
@@ -203,7 +203,7 @@ rect metal1 15.5 0.5 15.8 [expr {$local_y + 0.2}]
 set load_y 3.6
 set load_x {3.5 6.5 9.5}
 foreach x $load_x i {1 2 3} {
-    place comparator_tail m6_$i $x $load_y
+    place comparator_bias_unit m6_$i $x $load_y
 }
 device m7 pmos 0.15 2 12.5 $load_y {*}$plain
 rect nwell 1.8 1.2 14.3 4.4
@@ -258,7 +258,7 @@ set tail_row 3.2
 for {set k 0} {$k < $tail_units} {incr k} {
     set x [expr {$tail_x0 + ($k % 4) * $tail_pitch}]
     set y [expr {$tail_y0 + ($k / 4) * $tail_row}]
-    place comparator_tail mt_$k $x $y
+    place comparator_bias_unit mt_$k $x $y
     rect metal1 [expr {$x + 1.06}] [expr {$y - 1.2}] [expr {$x + 1.32}] [expr {$y - 0.525}]
     via1 [expr {$x - 1.19}] [expr {$y - 0.1}]
 }
