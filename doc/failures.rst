@@ -230,3 +230,10 @@ In the first startup bench the NMOS that holds vg at 0, a 1/1 device with its ga
 released, drew about 6 nA from iref at ff_hot. Every start then settled at 106.2 nA of ramp
 current rather than 100.1 nA. Both holders now take their gates 0.3 V beyond their rails when
 they are off.
+
+Stacked vias failing M2.d
+-------------------------
+
+Where the comparator's script stacked a Via1 and a Via2 (on the M6 gates and on the drains of
+M7 and M8), the 0.3 um Metal2 pad between them was 0.09 um2, below the 0.144 um2 minimum of
+M2.d. Those pads are now 0.4 um square.
