@@ -36,7 +36,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 test: all layout
 	tclsh tests/all.tcl
 	$(PYTHON_EXE) meas/layout_rules.py build/gds/ramp_core.gds
+	$(PYTHON_EXE) meas/layout_rules.py build/gds/comparator.gds
+	$(PYTHON_EXE) meas/layout_rules.py build/gds/adc_core.gds
 	signoff run signoff/ramp_core.toml
+	signoff run signoff/adc_core.toml
 	signoff run signoff/sialia_ramp.toml
 
 # Each bench alone at the typical corner

@@ -5,7 +5,7 @@ DRAWN := mirror_array ramp_source bias_gen ramp_cap
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 .PHONY: layout
-layout: build/gds/ramp_core.gds build/gds/comparator.gds
+layout: build/gds/adc_core.gds
 
 # Each script saves its cell and the generators' cells under build/layout and writes
 # build/gds/CELL.gds.
@@ -16,10 +16,12 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 
 build/gds/ramp_core.gds: $(DRAWN:%=build/gds/%.gds)
 
+build/gds/adc_core.gds: build/gds/ramp_core.gds build/gds/comparator.gds
+
 # Layout picture for the docs
 .PHONY: figures
-figures: doc/ramp_core_layout.png
+figures: doc/adc_core_layout.png
 
-doc/ramp_core_layout.png: build/gds/ramp_core.gds doc/figures/layout_png.py
+doc/adc_core_layout.png: build/gds/adc_core.gds doc/figures/layout_png.py
 	klayout -zz -r doc/figures/layout_png.py -rd gds=$< \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp -rd png=$@

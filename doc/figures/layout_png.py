@@ -1,4 +1,4 @@
-"""Draws the ramp core's GDS as a small PNG for the docs (klayout -zz -r, with gds, lyp and png set)."""
+"""Draws a drawn cell's GDS as a small PNG for the docs (klayout -zz -r, with gds, lyp and png set)."""
 
 import klayout.db as db
 import klayout.lay as lay
