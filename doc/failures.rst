@@ -210,3 +210,18 @@ Icarus couldn't open ramp_ctrl.vvp, the logic's outputs stayed frozen, and the t
 conversion at tt ran into the bench's 20 minute limit, while those at ss_cold and ff_hot
 ended with missing done. The bench now links each file that d_cosim loads into its working
 folder and names the link, as signoff does for its own decks.
+
+Stalled conversion printing no figure
+-------------------------------------
+
+A conversion that missed its slot left the conversion deck with no figure at all, so a slip
+that stalls the logic, such as the inverting comparator buffer, showed up as an error, and
+signoff doesn't take an error as a catch. The deck also took the k-th release and the k-th done
+as the k-th slot's, so one late done would have moved the later slots' edges onto the wrong
+inputs. The deck now looks for each slot's release in the first 5 us of its slot and for the
+first done after it within 26 us, from the edge vectors rather than from measures that can
+fail, and prints conversions_finished, which our own row holds at 4 at every corner. A slot
+without its done reads -1 for its code, and the steps that need it read -1 and 1024, so the
+code and step rows fail too. With the inverting buffer the deck prints conversions_finished = 0
+and codes of -1 at tt (`signoff sim` of conversion in a patched copy), and the fault is now
+aimed at that row.
