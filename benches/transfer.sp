@@ -1,0 +1,64 @@
+Sialia-Ramp converter transfer from the comparator's trip times, 0.100 to 0.500 V
+.include $ROOT/benches/fixture.sp
+.include $ROOT/cells/adc_core.spice
+
+.param vin=0.1
+vinput vin_source 0 {vin}
+
+xcore vdda vssa iref vin vstart rst_ramp comp adc_core
+
+* ramp reset, released at 3.2 us
+vreset reset_source 0 pulse({vdd} 0 3.2u 1n 1n 1 2)
+rreset reset_source rst_ramp 200
+
+* kit standard cell input
+cload comp 0 5f
+
+* The ramp node sees 50 to 100 GOhm, so the default gmin (1 TOhm) would bend the ramp.
+.options gmin=1e-15 reltol=1e-5 method=gear
+
+.control
+set num_threads=1
+set numdgt=9
+save v(rst_ramp) v(comp) v(vdda)
+
+* One transient an input
+* Each run allows a ramp 25 % slower than nominal. The analog code is the time from the release
+* to the trip in 100 ns clocks, and a comparator that is already high at the release reads 0,
+* as the logic stores it. Every result starts out of its range, since a failed measure keeps it.
+foreach name 0100 0150 0200 0250 0300 0350 0400 0450 0500
+  let input = $name / 1000
+  alterparam vin=$&input
+  reset
+  let length = 5.2e-6 + 1.25 * (input - 0.1) / 3.9e3
+  tran 5n $&length 0 10n
+
+  let half = v(vdda)[0] / 2
+  let release = -1
+  let level = -100
+  meas tran release when v(rst_ramp)=$&half fall=1 > /dev/null
+  if release lt 0
+    echo Error: no release in the run for analog_code_$name
+    quit 1
+  end
+  meas tran level find v(comp) at=$&release > /dev/null
+  if level lt -99
+    echo Error: comp could not be read at the release in the run for analog_code_$name
+    quit 1
+  end
+  let code = 0
+  if level lt half
+    let trip = -1
+    meas tran trip when v(comp)=$&half rise=1 td=$&release > /dev/null
+    if trip lt 0
+      echo Error: comp does not trip in the run for analog_code_$name
+      quit 1
+    end
+    let code = (trip - release) / 100e-9
+  end
+  let analog_code_$name = code
+  print analog_code_$name
+end
+.endc
+
+.end
