@@ -20,12 +20,14 @@ cload comp 0 5f
 .control
 set num_threads=1
 set numdgt=9
-save v(rst_ramp) v(comp) v(vdda)
+save v(rst_ramp) v(comp) v(vdda) v(xcore.ramp) v(vin)
 
 * One transient an input
 * Each run allows a ramp 25 % slower than nominal. The analog code is the time from the release
 * to the trip in 100 ns clocks, and a comparator that is already high at the release reads 0,
-* as the logic stores it. Every result starts out of its range, since a failed measure keeps it.
+* as the logic stores it. The ramp's own crossing of the input splits the code into the ramp's
+* part and the comparator's delay. Every result starts out of its range, since a failed measure
+* keeps it.
 foreach name 0100 0150 0200 0250 0300 0350 0400 0450 0500
   let input = $name / 1000
   alterparam vin=$&input
@@ -55,6 +57,15 @@ foreach name 0100 0150 0200 0250 0300 0350 0400 0450 0500
       quit 1
     end
     let code = (trip - release) / 100e-9
+    let crossing = -1
+    meas tran crossing when v(xcore.ramp)=v(vin) td=$&release cross=1 > /dev/null
+    if crossing lt 0
+      echo Error: the ramp does not cross the input in the run for analog_code_$name
+      quit 1
+    end
+    let crossing_code_$name = (crossing - release) / 100e-9
+    let delay_ns_$name = (trip - crossing) * 1e9
+    print crossing_code_$name delay_ns_$name
   end
   let analog_code_$name = code
   print analog_code_$name

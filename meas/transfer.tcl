@@ -101,7 +101,7 @@ proc ::transfer::measure {codes} {
     lassign {{} -1.0 0.0 0.0} inl worst peak peak_v
     foreach name $range {
         set line [expr {[dict get $codes $low] + $slope * ([volts $name] - [volts $low])}]
-        set error [expr {[dict get $codes $name] - $line}]
+        set error [expr {$name in [list $low $high] ? 0.0 : [dict get $codes $name] - $line}]
         dict set inl $name $error
         if {abs($error) > $worst} {lassign [list [expr {abs($error)}] $error [volts $name]] worst peak peak_v}
     }

@@ -20,6 +20,9 @@ build/transfer/runs.txt: benches/transfer.sp benches/transfer.toml meas/transfer
 	  --corner $(subst $(empty) $(empty),$(comma),$(TRANSFER_CORNERS)) > $@.part
 	mv $@.part $@
 
+# The model's codes stay beside the tables.
+.SECONDARY: $(TRANSFER_CORNERS:%=build/transfer/model_%.txt)
+
 build/transfer/model_%.txt: $(MODEL_RUN)/model/%/parameters.txt $(TRANSFER_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s model_transfer -o build/transfer/model_$*.vvp \
