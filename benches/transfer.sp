@@ -28,7 +28,7 @@ save v(rst_ramp) v(comp) v(vdda) v(xcore.ramp) v(vin)
 * as the logic stores it. The ramp's own crossing of the input splits the code into the ramp's
 * part and the comparator's delay. Every result starts out of its range, since a failed measure
 * keeps it.
-foreach name 0100 0150 0200 0250 0300 0350 0400 0450 0500
+foreach name 0100 0105 0125 0150 0200 0250 0300 0350 0400 0450 0500
   let input = $name / 1000
   alterparam vin=$&input
   reset

@@ -1,7 +1,7 @@
 # Converter INL from the analog codes of the transfer bench, and the input at which the code saturates
 
 namespace eval ::transfer {
-    variable names {0100 0150 0200 0250 0300 0350 0400 0450 0500}
+    variable names {0100 0105 0125 0150 0200 0250 0300 0350 0400 0450 0500}
     variable start 0.1
     variable lsb 0.390625e-3
     variable full_scale 1023

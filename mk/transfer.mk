@@ -1,4 +1,4 @@
-# Converter transfer from the comparator's trip times at nine inputs, outside CI
+# Converter transfer from the comparator's trip times from 0.1 to 0.5 V, outside CI
 
 # The model's parameters come from the model bench's folder of a run, as for `make linearity`.
 MODEL_RUN ?= build/signoff/sialia_ramp/spec

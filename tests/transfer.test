@@ -30,19 +30,19 @@ proc ::transfer_test::failure {script} {
 # A straight transfer's peak lies wherever rounding puts it, so its sign and place are not compared.
 test transfer-straight {a straight transfer has no INL, and saturates between 0.45 and 0.5 V} -body {
     lreplace [::transfer_test::figures transfer_straight.txt] 1 2
-} -result {0.000000 7.000000 0.150000 0.450000 0.454340 0.000000}
+} -result {0.000000 9.000000 0.105000 0.450000 0.454340 0.000000}
 
 test transfer-unsaturated {with no input at 1023 the whole range counts and saturation is extrapolated} -body {
     lreplace [::transfer_test::figures transfer_unsaturated.txt] 1 2
-} -result {0.000000 8.000000 0.150000 0.500000 0.556027 1.000000}
+} -result {0.000000 10.000000 0.105000 0.500000 0.556027 1.000000}
 
 test transfer-bow-up {a bow of +0.4 LSB in the middle reads +0.4 at 0.3 V} -body {
     ::transfer_test::figures transfer_bow_up.txt
-} -result {0.400000 0.400000 0.300000 7.000000 0.150000 0.450000 0.454340 0.000000}
+} -result {0.400000 0.400000 0.300000 9.000000 0.105000 0.450000 0.454340 0.000000}
 
 test transfer-bow-down {the same bow reversed reads -0.4 at 0.3 V} -body {
     ::transfer_test::figures transfer_bow_down.txt
-} -result {0.400000 -0.400000 0.300000 7.000000 0.150000 0.450000 0.454340 0.000000}
+} -result {0.400000 -0.400000 0.300000 9.000000 0.105000 0.450000 0.454340 0.000000}
 
 test transfer-worst-first {the larger of two unequal errors comes first} -body {
     lrange [::transfer_test::figures transfer_worst_first.txt] 0 2
@@ -80,16 +80,16 @@ test transfer-too-few {fewer than three inputs in range fail} -body {
     }
 } -result {{TRANSFER range} {1 inputs convert in range, need 3}}
 
-test transfer-ideal {the ideal codes step by 128 from 0 and stop at 1023} -body {
+test transfer-ideal {the ideal codes count one LSB a code from 0.1 V and stop at 1023} -body {
     lmap name $::transfer::names {::transfer::ideal $name}
-} -result {0 128 256 384 512 640 768 896 1023}
+} -result {0 12 64 128 256 384 512 640 768 896 1023}
 
 test transfer-table {the table holds each input's codes, its INL and why it has none} -body {
     set codes [::transfer::read_codes [file join $::transfer_test::cases transfer_bow_up.txt] analog_code]
     set model [::transfer::read_codes [file join $::transfer_test::cases transfer_model.txt] code]
     set lines [split [::transfer::table $codes $model [::transfer::measure $codes]] \n]
     list [regexp -all -inline {\S+} [lindex $lines 0]] [regexp -all -inline {\S+} [lindex $lines 1]] \
-        [regexp -all -inline {\S+} [lindex $lines 5]] [regexp -all -inline {\S+} [lindex $lines 9]]
+        [regexp -all -inline {\S+} [lindex $lines 7]] [regexp -all -inline {\S+} [lindex $lines 11]]
 } -result {{input_v analog_code ideal_code model_code inl_lsb note} {0.100 0.00 0 0 - reads 0} {0.300 578.90 512 578 +0.400} {0.500 1154.50 1023 1023 - saturates}}
 
 test transfer-model-garbled {a model code that is no whole code fails} -body {
@@ -104,7 +104,7 @@ test transfer-command {the command prints the corner, the table and the figures}
         [file join $::transfer_test::cases transfer_straight.txt]]
     set lines [split $text \n]
     list [lindex $lines 0] [llength $lines] [lindex $lines end-1]
-} -result {{Transfer at tt} 19 {saturation_v = 0.45434}}
+} -result {{Transfer at tt} 21 {saturation_v = 0.45434}}
 
 test transfer-command-fails {the command exits 1 with one line on a garbled log} -body {
     list [catch {exec tclsh $::transfer_test::script \

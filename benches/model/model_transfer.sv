@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// The model's conversions of 0.100 to 0.500 V in 50 mV steps, for the transfer target
+// The model's conversions at the transfer bench's inputs
 module model_transfer;
 
     parameter real CURRENT = 100e-9;
@@ -13,7 +13,8 @@ module model_transfer;
     // A conversion that saturates ends 1025 clocks after its release.
     localparam int TIMEOUT_CLOCKS = 1100;
     localparam int SETTLE_LIMIT_CLOCKS = 50;
-    localparam int INPUTS = 9;
+    localparam int INPUTS = 11;
+    localparam int MILLIVOLTS [INPUTS] = '{100, 105, 125, 150, 200, 250, 300, 350, 400, 450, 500};
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -62,7 +63,7 @@ module model_transfer;
         int millivolts;
         #100;
         for (int k = 0; k < INPUTS; k++) begin
-            millivolts = 100 + 50 * k;
+            millivolts = MILLIVOLTS[k];
             vin = millivolts / 1000.0;
             #350;
             start = 1'b1;
