@@ -14,7 +14,16 @@ module model_transfer;
     localparam int TIMEOUT_CLOCKS = 1100;
     localparam int SETTLE_LIMIT_CLOCKS = 50;
     localparam int INPUTS = 11;
-    localparam int MILLIVOLTS [INPUTS] = '{100, 105, 125, 150, 200, 250, 300, 350, 400, 450, 500};
+
+    // Icarus takes no unpacked array parameter, so the inputs come from a function.
+    function automatic int millivolts_of(input int k);
+        case (k)
+            0: return 100;
+            1: return 105;
+            2: return 125;
+            default: return 150 + 50 * (k - 3);
+        endcase
+    endfunction
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -63,7 +72,7 @@ module model_transfer;
         int millivolts;
         #100;
         for (int k = 0; k < INPUTS; k++) begin
-            millivolts = MILLIVOLTS[k];
+            millivolts = millivolts_of(k);
             vin = millivolts / 1000.0;
             #350;
             start = 1'b1;
