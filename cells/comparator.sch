@@ -9,7 +9,8 @@ second stage with the current source M6 as its load, and M7 and M8 invert o2 ont
 inp rises above inn. The tail and M6 are units of the 1/2 bias diode on vbp_comp.} 200 -620 0 0 0.25 0.25 {}
 T {The pair and the mirror are sized for an input offset sigma near 0.8 mV at tt (2.4 mV at 3 sigma).
 The mirror's share is set by its gm against the pair's, so its area is large while its W/L stays at 0.5
-for headroom. On a 3.9 mV/us ramp the delay is set by o1 and o2 charging, 150 to 253 ns over the corners.} 200 -540 0 0 0.25 0.25 {}
+for headroom. On a 3.9 mV/us ramp the delay is set by o1 and o2 charging, and the drawn cell's 4.9 fF
+of wire on o1 adds about 20 ns to the schematic's delay.} 200 -540 0 0 0.25 0.25 {}
 N 360 -400 420 -400 {lab=vdda}
 N 420 -400 720 -400 {lab=vdda}
 N 720 -400 920 -400 {lab=vdda}
