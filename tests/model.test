@@ -76,4 +76,32 @@ test expand-cosim {includes inlined, and d_cosim's file reached through a link i
 } -result [list {.model m d_cosim (simulation="ivlng" sim_args=["./cosim_ramp_ctrl.vvp"])} \
     [file join [temporaryDirectory] model_expand.[pid] Root.CaseTest build logic Ramp_Ctrl.vvp] 1]
 
+test expand-listed-cell {a cell that the corner's netlist defines is not included from its own file} -setup {
+    set saved $::model_bench::root
+    set saved_netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}]
+    set base [file join [temporaryDirectory] model_cells.[pid]]
+    set ::model_bench::root $base
+    file mkdir [file join $base cells]
+    set out [open [file join $base deck.sp] w]
+    puts $out "title\n.include \$ROOT/cells/adc_core.spice\n.include \$ROOT/cells/sialia_ramp.spice\n.end"
+    close $out
+    foreach cell {adc_core sialia_ramp} {
+        set out [open [file join $base cells $cell.spice] w]
+        puts $out ".subckt $cell a b\n.ends $cell"
+        close $out
+    }
+    set out [open [file join $base netlist.spice] w]
+    puts $out "* adc_core, extracted by Magic\n.subckt adc_core a b\n.ends adc_core"
+    close $out
+    set ::env(SIGNOFF_NETLIST) [file join $base netlist.spice]
+    unset -nocomplain ::model_bench::netlist_cells
+} -body {
+    ::model_bench::expand deck.sp
+} -cleanup {
+    file delete -force $base
+    set ::model_bench::root $saved
+    set ::env(SIGNOFF_NETLIST) $saved_netlist
+    unset -nocomplain ::model_bench::netlist_cells
+} -result [list title {* adc_core from the corner's netlist} {.subckt sialia_ramp a b} {.ends sialia_ramp} {} .end {}]
+
 cleanupTests

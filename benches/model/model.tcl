@@ -58,6 +58,20 @@ proc ::model_bench::difference {transistor model} {
     return $worst
 }
 
+# The subcircuits that the corner's netlist defines
+# A cell listed for the bench is defined there, as its extraction where it is drawn, and its
+# own file must not define it a second time.
+proc ::model_bench::netlist_cells {} {
+    global env
+    variable netlist_cells
+    if {![info exists netlist_cells]} {
+        set in [open $env(SIGNOFF_NETLIST)]
+        set netlist_cells [lmap {line name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [read $in]] {set name}]
+        close $in
+    }
+    return $netlist_cells
+}
+
 # A project file's lines, with its includes of project files in place and $ROOT and $PDK_ROOT
 # written out, since d_cosim takes its library path as it stands.
 # ngspice lowercases the deck, d_cosim's path too, so each file that d_cosim loads gets a link
@@ -71,6 +85,10 @@ proc ::model_bench::expand {file} {
     set result {}
     foreach line $lines {
         if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> inner]} {
+            if {[regexp {^cells/(\w+)\.spice$} $inner -> cell] && $cell in [netlist_cells]} {
+                lappend result "* $cell from the corner's netlist"
+                continue
+            }
             lappend result {*}[expand $inner]
             continue
         }
