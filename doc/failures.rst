@@ -252,3 +252,22 @@ without its done reads -1 for its code, and the steps that need it read -1 and 1
 code and step rows fail too. With the inverting buffer the deck prints conversions_finished = 0
 and codes of -1 at tt (`signoff sim` of conversion in a patched copy), and the fault is now
 aimed at that row.
+
+Model bench on the cells' separate extractions
+----------------------------------------------
+
+The model bench listed ramp_core and the comparator as its cells, so its block runs and its
+transistor conversion placed their two extractions, wired by the hand-written adc_core, while
+the ramp_inl, comparator_delay and conversion benches placed adc_core's own extraction. The
+model's td came out 0.5 ns short of the comparator_delay bench's mean at tt, and its
+transistor conversion read 72 at 0.125 V at ss_cold where the conversion bench read 73 (the
+analog code there is 73.04). The bench now lists ramp_core and adc_core, and it leaves out the
+include of a cell's own file when the corner's netlist already defines that cell. Its ss_cold
+run then reads 73, with td the mean of the delay bench's two figures.
+
+Icarus and unpacked array parameters
+------------------------------------
+
+The transfer target's model bench first kept its eleven inputs in an unpacked array
+localparam, which Icarus refuses ("unpacked array parameters are not supported yet"). A
+function with a case statement gives them now.
