@@ -78,7 +78,8 @@ test expand-cosim {includes inlined, and d_cosim's file reached through a link i
 
 test expand-listed-cell {a cell that the corner's netlist defines is not included from its own file} -setup {
     set saved $::model_bench::root
-    set saved_netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}]
+    set had_netlist [info exists ::env(SIGNOFF_NETLIST)]
+    if {$had_netlist} {set saved_netlist $::env(SIGNOFF_NETLIST)}
     set base [file join [temporaryDirectory] model_cells.[pid]]
     set ::model_bench::root $base
     file mkdir [file join $base cells]
@@ -100,7 +101,7 @@ test expand-listed-cell {a cell that the corner's netlist defines is not include
 } -cleanup {
     file delete -force $base
     set ::model_bench::root $saved
-    set ::env(SIGNOFF_NETLIST) $saved_netlist
+    if {$had_netlist} {set ::env(SIGNOFF_NETLIST) $saved_netlist} else {unset ::env(SIGNOFF_NETLIST)}
     unset -nocomplain ::model_bench::netlist_cells
 } -result [list title {* adc_core from the corner's netlist} {.subckt sialia_ramp a b} {.ends sialia_ramp} {} .end {}]
 
