@@ -2,11 +2,6 @@
 
 source layout/common.tcl
 
-proc net_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
 # Both cells have been drawn under build/layout by their own scripts.
 start_cell adc_core
 

@@ -53,3 +53,17 @@ proc unit_cell {cell type w l args} {
     delete
     cellname rename $definition $cell
 }
+
+# An instance of a cell that its own script has drawn, with its origin on x y
+proc place_cell {cell name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    select cell [getcell $cell child 0 0 parent ${x}um ${y}um]
+    identify $name
+    select clear
+}
+
+# A label naming an inner net on a shape drawn for it
+proc net_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}

@@ -2,13 +2,6 @@
 
 source layout/common.tcl
 
-proc place {cell name x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    select cell [getcell $cell child 0 0 parent ${x}um ${y}um]
-    identify $name
-    select clear
-}
-
 proc via1 {x y} { via via1 metal1 metal2 $x $y 0.1 0.15 }
 proc via2 {x y} { via via2 metal2 metal3 $x $y 0.1 0.15 }
 
@@ -17,11 +10,6 @@ proc via12 {x y} {
     via1 $x $y
     via2 $x $y
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc net_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 start_cell comparator comparator_pair comparator_pair_dummy comparator_mirror comparator_bias_unit
@@ -48,10 +36,10 @@ set pair_x {11.6 17.2 22.8 28.4}
 set pair_role {inp inn inn inp}
 set dummy_x {7.4 32.6}
 foreach x $pair_x i {1 2 3 4} {
-    place comparator_pair pair_$i $x $pair_y
+    place_cell comparator_pair pair_$i $x $pair_y
 }
 foreach x $dummy_x side {left right} {
-    place comparator_pair_dummy pair_dummy_$side $x $pair_y
+    place_cell comparator_pair_dummy pair_dummy_$side $x $pair_y
 }
 
 set x1_y [expr {$pair_y - 2.7}]
@@ -121,7 +109,7 @@ set mirror_x0 18.0
 # The 3.8 um pitch keeps M4a's drain, on o1, 0.66 um from the source strip beside it.
 set pitch 3.8
 for {set i 0} {$i < 10} {incr i} {
-    place comparator_mirror mirror_$i [expr {$mirror_x0 + $i * $pitch}] $mirror_y
+    place_cell comparator_mirror mirror_$i [expr {$mirror_x0 + $i * $pitch}] $mirror_y
 }
 proc drain_x {i} { expr {$::mirror_x0 + $i * $::pitch - 1.44} }
 proc source_x {i} { expr {$::mirror_x0 + $i * $::pitch + 1.44} }
@@ -203,7 +191,7 @@ rect metal1 15.5 0.5 15.8 [expr {$local_y + 0.2}]
 set load_y 3.6
 set load_x {3.5 6.5 9.5}
 foreach x $load_x i {1 2 3} {
-    place comparator_bias_unit m6_$i $x $load_y
+    place_cell comparator_bias_unit m6_$i $x $load_y
 }
 device m7 pmos 0.15 2 12.5 $load_y {*}$plain
 rect nwell 1.8 1.2 14.3 4.4
@@ -258,7 +246,7 @@ set tail_row 3.2
 for {set k 0} {$k < $tail_units} {incr k} {
     set x [expr {$tail_x0 + ($k % 4) * $tail_pitch}]
     set y [expr {$tail_y0 + ($k / 4) * $tail_row}]
-    place comparator_bias_unit mt_$k $x $y
+    place_cell comparator_bias_unit mt_$k $x $y
     rect metal1 [expr {$x + 1.06}] [expr {$y - 1.2}] [expr {$x + 1.32}] [expr {$y - 0.525}]
     via1 [expr {$x - 1.19}] [expr {$y - 0.1}]
 }

@@ -2,18 +2,6 @@
 
 source layout/common.tcl
 
-proc place {cell name x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    select cell [getcell $cell child 0 0 parent ${x}um ${y}um]
-    identify $name
-    select clear
-}
-
-proc net_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
 # The leaves' own scripts have drawn them under build/layout.
 start_cell ramp_core
 
@@ -32,10 +20,10 @@ set source_x [expr {$mirror_x + 1.175}]
 set source_y [expr {$mirror_y - 6.4}]
 set cap_x [expr {$mirror_x + 10.89 + 3.0}]
 
-place mirror_array mirror $mirror_x $mirror_y
-place ramp_source source $source_x $source_y
-place bias_gen bias $bias_x $bias_y
-place ramp_cap cap $cap_x 0
+place_cell mirror_array mirror $mirror_x $mirror_y
+place_cell ramp_source source $source_x $source_y
+place_cell bias_gen bias $bias_x $bias_y
+place_cell ramp_cap cap $cap_x 0
 
 # ramp
 # M2's drain drops on Metal2 and meets the switch's ramp port on Metal3, at the same height.
