@@ -91,6 +91,8 @@ Operating conditions
      - 100 nA
    * - clock
      - 10 MHz, 1 ns edges from 50 Ohm in the benches
+   * - power-up
+     - the first conversion starts at least 10 us after vdda reaches 90 %
 
 The corners are tt (1.2 V, 27 C, typical passives), ss_cold (1.08 V, 0 C, slow devices,
 passives at their worst case) and ff_hot (1.32 V, 70 C, fast devices, passives at their
@@ -101,13 +103,11 @@ Results
 
 Each row below is held by `signoff run` of signoff/sialia_ramp.toml (rst_coupling of
 signoff/ramp_core.toml), and the worst figure is the one farthest toward its limit over
-the corners that the row is judged at. Every figure comes from `signoff sim
-signoff/sialia_ramp.toml BENCH --corner CORNER` of the named bench, one run for each bench
-and corner (`make BENCH` is the tt run), except rst_coupling, which comes from `signoff run
-signoff/ramp_core.toml`, and the logic and flow figures, which come from their make
-targets. The source says whether the ramp core ran as its extraction, and what else ran as a
-schematic, in Icarus or as the flow's routed netlist. The comparator and the kit's cells at
-the logic interface are not drawn, so they are schematics in every run.
+the corners that the row is judged at. Every figure comes from one clean clone's CI run,
+from its `signoff run` of the configuration that holds the row. The source says which drawn
+cell ran as its extraction, and what ran as a schematic, in Icarus or as the flow's routed
+netlist. The kit's cells at the logic interface are not drawn, so they are schematics in
+every run.
 
 .. list-table::
    :header-rows: 1
@@ -122,17 +122,17 @@ the logic interface are not drawn, so they are schematics in every run.
      - at least 15 GOhm
      - 52.5 GOhm at ss_cold
      - rout
-     - extraction
+     - ramp_core extracted
    * - the same, stretch row
      - at least 50 GOhm
      - 52.5 GOhm at ss_cold
      - rout
-     - extraction
+     - ramp_core extracted
    * - ramp INL over 0.1 to 0.5 V, reset switch included
      - at most 0.5 LSB
-     - 0.209 LSB at ff_hot
+     - 0.206 LSB at ff_hot
      - ramp_inl
-     - extraction, comparator schematic
+     - adc_core extracted
    * - ramp current against the reference, 30 mismatch samples
      - within 8 % at 3 sigma
      - -3.4 to +4.1 % at tt
@@ -142,10 +142,10 @@ the logic interface are not drawn, so they are schematics in every run.
      - 56 to 72 at tt
      - 66
      - conversion
-     - extraction, comparator and kit cells as schematics, ramp_ctrl in Icarus
+     - adc_core extracted, kit cells as schematics, ramp_ctrl in Icarus
    * - code for 0.175 V
      - 184 to 200 at tt
-     - 194
+     - 195
      - conversion
      - as above
    * - smaller of the two code steps, 0.125 to 0.15 and 0.15 to 0.175 V
@@ -155,7 +155,7 @@ the logic interface are not drawn, so they are schematics in every run.
      - as above
    * - difference of the two code steps
      - at most 2 LSB
-     - 0 LSB at every corner
+     - 1 LSB at tt and ss_cold
      - conversion
      - as above
    * - analog supply power, reference included, over a conversion of 0.3 V
@@ -165,7 +165,7 @@ the logic interface are not drawn, so they are schematics in every run.
      - as above
    * - largest code difference of the model to the transistors, 0.125, 0.15 and 0.175 V
      - at most 2 LSB
-     - 1 LSB at every corner
+     - 1 LSB at tt and ss_cold
      - model
      - model against the conversion as above
    * - failed checks of the logic bench
@@ -209,17 +209,38 @@ We hold some figures to rows of our own as well.
      - 0
      - 0 at every corner
      - conversion
-     - extraction, comparator and kit cells as schematics, ramp_ctrl in Icarus
+     - adc_core extracted, kit cells as schematics, ramp_ctrl in Icarus
+   * - conversions that end on their own done within 26 us of their release
+     - 4
+     - 4 at every corner
+     - conversion
+     - as above
    * - comparator delay on the 3.9 mV/us ramp at 0.125 and 0.175 V
      - at most 300 ns
-     - 253 ns at ss_cold
+     - 277 ns at ss_cold
      - comparator_delay
-     - extraction, comparator schematic
+     - adc_core extracted
    * - comparator offset, 30 mismatch samples
      - within 3.125 mV at 3 sigma
-     - -2.42 to +2.32 mV at tt
+     - -2.54 to +2.19 mV at tt
      - comparator_offset
-     - schematic
+     - comparator extracted, its bias leaves as schematics
+   * - ramp left behind by the pair's hand-over at 0.175 V
+     - at most 0.5 LSB
+     - 0.453 LSB at ff_hot
+     - handover
+     - adc_core extracted
+   * - power-up time, until the ramp current is within 0.1 % and vb2 within 1 mV
+     - at most 10 us
+     - 6.19 us at ss_cold
+     - startup
+     - ramp_core and comparator extracted
+   * - final ramp current, largest difference between a free start and starts with vg held
+       at either rail
+     - at most 0.1 %
+     - 2e-5 % at ss_cold
+     - startup
+     - as above
    * - gap of the Rout formula to .ac
      - at most 10 %
      - 0.33 % at ff_hot
@@ -229,12 +250,12 @@ We hold some figures to rows of our own as well.
      - at least 15 GOhm
      - 2.0 GOhm at ff_hot, missed
      - node_rout
-     - extraction
+     - ramp_core extracted
    * - rst_ramp coupling into the ramp and the mirror's nodes
      - at most 0.5 fF
      - 0.038 fF
      - rst_coupling
-     - extraction
+     - ramp_core extracted
    * - failed checks of the logic bench on the flow's routed netlist, slow corner delays
      - 0
      - 0
@@ -254,20 +275,19 @@ Area
    * - Block
      - Area
      - How it was found
-   * - ramp core (mirror, cascodes, bias, capacitor and switch)
+   * - analog core, adc_core (mirror, cascodes, bias, capacitor, switch and comparator)
      - 33,201 um2
-     - drawn, `signoff run signoff/ramp_core.toml`
-   * - comparator
-     - about 1,700 um2
-     - estimate, its devices at four times their 196 um2 of gate and its 28 by 28 um
-       bias capacitor at 30 by 30 um
+     - drawn, `signoff run signoff/adc_core.toml`
+   * - of it the comparator
+     - 2,668 um2
+     - drawn, 54.0 by 49.4 um, in a corner of ramp_core's box that was empty
    * - ramp_ctrl
      - about 7,800 um2
      - estimate from the flow bench (`make flow`), 3,088 um2 of 194 cells in the
        flow's 7,804 um2 core
    * - in all
-     - about 42,700 um2
-     - sum of the above
+     - about 41,000 um2
+     - sum of adc_core and ramp_ctrl
 
 Untrimmed gain and offset
 -------------------------
@@ -288,24 +308,25 @@ ramp in the ramp_inl runs, and the mismatch from the mirror run.
      - Gain error, nominal
      - With the mirror's 3 sigma current error
    * - tt
-     - 0.3891
-     - +0.4 %
-     - -3.6 to +3.9 %
+     - 0.3889
+     - +0.45 %
+     - -3.5 to +3.9 %
    * - ss_cold
-     - 0.3540
-     - +10.3 %
-     - +6.0 to +14.2 %
+     - 0.3538
+     - +10.4 %
+     - +6.1 to +14.2 %
    * - ff_hot
-     - 0.4319
-     - -9.6 %
-     - -13.1 to -6.4 %
+     - 0.4316
+     - -9.5 %
+     - -13.0 to -6.3 %
 
 The last column combines the two by multiplication, so it is an estimate and not a run.
 
-The offset is the code that an input at vstart would read. The ramp starts a little above
-vstart (the release level, from the ramp_inl fit), which makes codes read low, and the
-comparator trips td after the ramp crosses the input, which makes them read high. On top of
-both comes the comparator's offset from mismatch.
+The offset is written at code 192 (0.175 V), where the offset budget is. The ramp starts a
+little above vstart (the release level, from the ramp_inl fit), which makes codes read low.
+The comparator trips td after the ramp crosses the input, and the pair's hand-over charge
+leaves the ramp behind by the handover bench's figure. Both make codes read high. On top of
+them comes the comparator's offset from mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -313,29 +334,71 @@ both comes the comparator's offset from mismatch.
    * - Corner
      - Release level
      - Comparator delay td
+     - Hand-over
      - Systematic offset
    * - tt
      - 0.163 mV, -0.42 LSB
-     - 207 ns, +2.07 LSB
-     - +1.65 LSB
+     - 228 ns, +2.28 LSB
+     - +0.44 LSB
+     - +2.30 LSB
    * - ss_cold
      - 0.199 mV, -0.56 LSB
-     - 250 ns, +2.50 LSB
-     - +1.94 LSB
+     - 273 ns, +2.73 LSB
+     - +0.42 LSB
+     - +2.59 LSB
    * - ff_hot
-     - 0.154 mV, -0.36 LSB
-     - 161 ns, +1.61 LSB
-     - +1.25 LSB
+     - 0.152 mV, -0.35 LSB
+     - 179 ns, +1.79 LSB
+     - +0.45 LSB
+     - +1.89 LSB
 
-td is the mean of the delays at 0.125 and 0.175 V in the model runs, and the release
-level and LSB come from the ramp_inl runs. The comparator's
-offset at 3 sigma, -2.42 to +2.32 mV at tt, moves the codes by -6.2 to +6.0 LSB, and the
-model's conversions agree (`make offset_sweep`, with 2.5 mV either way, gives 59 to 72 for
-0.125 V at tt where 65 is the model's code without offset). The untrimmed offset at tt is
-therefore about -4.6 to +7.6 LSB at 3 sigma. The comparator's pair also takes charge off the
-ramp as its tail current hands over, estimated at about 0.4 LSB later on every code and not
-measured on its own. The transistor conversion reads 66 at 0.125 V at tt where the model
-reads 65, which fits a shift of that size.
+td is the mean of the comparator_delay bench's delays at 0.125 and 0.175 V, as the model
+takes it, and the release level and LSB come from the ramp_inl runs. The comparator's offset
+at 3 sigma, -2.54 to +2.19 mV at tt, moves the codes by -6.5 to +5.6 LSB, and the model's
+conversions agree (`make offset_sweep`, with 2.5 mV either way, gives 59 to 72 for 0.125 V
+at tt where 66 is the model's code without offset). The untrimmed offset at tt is therefore
+about -4.2 to +7.9 LSB at 3 sigma.
+
+Converter linearity
+-------------------
+
+The converter's INL holds what ramp_inl leaves out, the pair's hand-over charge on the ramp
+and the comparator's delay as it changes with the input. `make transfer` converts eleven
+inputs from 0.1 to 0.5 V on adc_core's extraction at each corner and takes each trip in
+clocks after the release, before the logic rounds it. The INL is against the line through
+the lowest and highest inputs that convert in range, the lowest being 0.105 V at every
+corner, and the last column gives the input at which the analog code reaches 1023. The
+figures come from `make transfer`, with MODEL_RUN set to the spec folder of the CI run that
+the results above come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Converter INL, 0.105 V to the top of the range
+     - The same from 0.125 V
+     - Code 1023 from
+   * - tt
+     - +0.43 LSB at 0.2 V
+     - +0.30 LSB
+     - 0.497 V
+   * - ss_cold
+     - +0.35 LSB at 0.2 V
+     - +0.25 LSB
+     - 0.461 V
+   * - ff_hot
+     - +0.67 LSB at 0.2 V
+     - +0.43 LSB
+     - 0.541 V, extrapolated from 0.45 and 0.5 V
+
+At ff_hot the converter's INL exceeds 0.5 LSB. The bow comes from the bottom of the range.
+The ramp crosses 0.105 V before the pair's hand-over charge has built up on it, and the
+comparator's delay is at its shortest there and grows by 48 ns up to 0.2 V, so the lowest
+code comes early against the rest (+0.35 LSB from the crossing and +0.32 LSB from the delay
+at 0.2 V). The design notes give the split at every corner (Converter transfer). The code
+saturates below 0.5 V at tt and ss_cold. At ss_cold the capacitor at its slow corner is 1.1
+times nominal, and at tt the ramp's step is 0.4 % below the ideal LSB and the comparator's
+delay adds about 2.3 codes.
 
 Model and full-code linearity
 -----------------------------
@@ -368,28 +431,28 @@ the same ramp_ctrl as the transistors.
      - Codes, model
    * - tt
      - 100.06
-     - 25.71
+     - 25.73
      - 146.6
-     - 206.9
+     - 228.4
      - 0.163
+     - 66, 130, 195
      - 66, 130, 194
-     - 65, 130, 194
    * - ss_cold
      - 100.05
-     - 28.26
+     - 28.28
      - 103.2
-     - 249.8
+     - 273.4
      - 0.199
+     - 73, 143, 214
      - 72, 143, 214
-     - 72, 143, 213
    * - ff_hot
      - 100.08
-     - 23.17
+     - 23.19
      - 132.0
-     - 160.8
-     - 0.154
+     - 179.1
+     - 0.152
      - 59, 117, 175
-     - 59, 117, 174
+     - 59, 117, 175
 
 `make linearity` sweeps every code transition of the model at each corner by bisection to
 1/256 LSB and writes the table of DNL and INL. An input at or below the release level
@@ -409,24 +472,25 @@ code to that of code 1023, and the first code's width is given on its own.
    * - tt
      - 0.001 LSB
      - 0.004 LSB
-     - 2, 0.93 LSB
+     - 2, 0.72 LSB
      - 1
    * - ss_cold
      - 0.001 LSB
-     - 0.005 LSB
-     - 2, 0.50 LSB
+     - 0.006 LSB
+     - 2, 0.27 LSB
      - 1
    * - ff_hot
      - 0.001 LSB
      - 0.005 LSB
-     - 1, 0.39 LSB
+     - 1, 0.21 LSB
      - none
 
 The model's ramp bends only through Rout, so its INL is the small bow that Rout gives, close
 to the sweep's resolution. The transistors' ramp INL, 0.13 to 0.21 LSB over the corners,
-also holds the comparator's load on the ramp and the reset switch, which the model lacks,
-and it is the figure to use for the converter. The model's DNL and INL come from the model
-runs named above through `make linearity`.
+also holds the comparator's load on the ramp and the reset switch, and the converter's INL
+under Converter linearity holds the hand-over charge and the delay's change with the input
+as well, none of which the model has. The model's DNL and INL come from the model runs named
+above through `make linearity`.
 
 .. image:: model_linearity.png
    :width: 600
@@ -434,18 +498,20 @@ runs named above through `make linearity`.
 Curves
 ------
 
-The ramp's INL against the end-point line over the input range, from the ramp_inl runs on
-the extracted core with the comparator's schematic (`make curves`):
+The ramp's INL against the end-point line over the input range, from the ramp_inl runs of
+CI's `signoff run` on adc_core's extraction (`make curves`):
 
 .. image:: ramp_inl.png
    :width: 600
 
-The ramp source's output resistance over the ramp, from the rout runs on the extracted core:
+The ramp source's output resistance over the ramp, from the rout runs of the same CI run on
+ramp_core's extraction:
 
 .. image:: rout.png
    :width: 600
 
-The drawn ramp core, from build/gds/ramp_core.gds:
+The drawn analog core, from build/gds/adc_core.gds, with the comparator on the left above
+bias_gen:
 
-.. image:: ramp_core_layout.png
+.. image:: adc_core_layout.png
    :width: 350

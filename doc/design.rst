@@ -83,6 +83,15 @@ hundred ns after release, and the line carries it while the ramp's own value at 
 of release doesn't, so the model starts from the level that the ramp really keeps. The
 line's slope gives the model its capacitance.
 
+At ss_cold ngspice reaches the ramp_inl deck's operating point on adc_core's extraction only
+through its transient fallback, which signoff notes in its report, while gmin stepping
+converges for the same deck at tt and ff_hot. The fallback ends on a converged DC point, and
+the startup bench shows the reference loop with one state only. The point is also the right
+one by its result: the fitted slope at ss_cold gives 28.28 pF at the source run's current,
+1.1 times the nominal 25.6 pF plus 0.12 pF, where tt and ff_hot add 0.13 and 0.15 pF to their
+own corner's capacitance. The startup bench gets the same note at ss_cold, where two of its
+starts begin with the supply at 0.
+
 Comparator
 ----------
 
@@ -120,14 +129,17 @@ the converter's untrimmed offset, and it is sized for matching.
        with its inputs 0.2 mV apart
 
 The plan's long loads in strong inversion (about 8 um2 at a quarter of the pair's gm) need a
-Vgs of 0.41 to 0.45 V at 0.6 uA, which pushed the pair out of saturation at the bottom of the
-input range. The loads are therefore in moderate inversion and buy their matching with area
-instead. The series stacks keep M5's channel length equal to the mirror's at a small gate
-area. C1, the first stage's output node, is about 15.6 fF (M5's gate 9.7 fF, junctions
-4.6 fF, wire 1 fF) and the mirror pole sits at 7.8 MHz, from the operating point and an .ac
-run at tt. On a 3.9 mV/us ramp the first stage still follows the input, with a gain near 28
-above its 0.38 MHz pole, so the delay is the first stage's lag plus the systematic offset
-rather than the integrator time of the plan's budget.
+Vgs of 0.41 to 0.45 V at 0.6 uA, which pushed the pair out of saturation at the bottom of
+the input range. The loads are therefore in moderate inversion and buy their matching with
+area instead. The series stacks keep M5's channel length equal to the mirror's at a small
+gate area. On the schematic, C1, the first stage's output node, was about 15.6 fF (M5's gate
+9.7 fF, junctions 4.6 fF and a 1 fF wire estimate), and the mirror pole sat at 7.8 MHz, from
+the operating point and an .ac run at tt. The drawn cell puts 4.9 fF of wire on o1 (1.3 fF
+of it to x1 and 0.8 fF to inn, read from adc_core's extraction), so C1 is nearer 19.5 fF,
+and the delay at tt grew by about 20 ns over the schematic's. On a 3.9 mV/us ramp the first
+stage still follows the input, with a gain near 28 above its 0.38 MHz pole, so the delay is
+the first stage's lag plus the systematic offset rather than the integrator time of the
+plan's budget.
 
 The comparator_offset bench finds the static trip point of inp against inn at 0.3 V by a
 .dc sweep in 10 uV steps, for each of 30 seeded mismatch samples at tt, with comp loaded by
@@ -135,23 +147,145 @@ the kit buffer that it drives. The delay stays with comparator_delay.
 
 The pair's gate charge is not free on a 25.6 pF ramp at this size. While the ramp passes
 the input, the tail current hands over from M1 to M2 and M1's channel charge comes off the
-ramp, which makes every code trip late by about the same amount, estimated at about 0.4 LSB
-and not measured on its own. ramp_inl holds the comparator's input at 0.55 V, so the start of
-that hand-over falls at the top of its window, and its figure includes it. A 64 um2 pair
-raised ramp_inl to 0.59 LSB at ff_hot, which is why the pair is 32 um2.
+ramp, which makes every code trip late. ramp_inl holds the comparator's input at 0.55 V, so
+the start of that hand-over falls at the top of its window, and its figure includes it. A
+64 um2 pair raised ramp_inl to 0.59 LSB at ff_hot, which is why the pair is 32 um2.
+
+The handover bench measures that charge on its own. It runs adc_core's ramp twice, once with
+the input at 0.175 V (code 192, where the offset budget is written) so that the comparator
+trips, and once with the input at 0.55 V so that it never does, and prints how far the
+tripping run's ramp has fallen behind the quiet one's once the hand-over is over, in LSB of
+that corner's slope. The pair runs in weak inversion, so its tail starts to move over well
+below the input (about 75 mV below it at tt), and the ramp falls behind gradually rather
+than in one step at the trip. The shift is 0.44, 0.42 and 0.45 LSB at tt, ss_cold and ff_hot
+(adc_core's extraction), which our own row handover_shift holds at 0.5 LSB. It is the
+measured line of the offset budget (datasheet, Untrimmed gain and offset).
+
+Converter transfer
+------------------
+
+ramp_inl holds the comparator's input at 0.55 V, outside the range, so it misses two things
+that move the trip with the input level. The pair's hand-over charge comes off the ramp over
+the stretch before each crossing, and the comparator's delay changes with the input's level.
+`make transfer` shows the converter's own linearity with both in. benches/transfer.sp
+converts 0.100, 0.105 and 0.125 V and 0.15 to 0.5 V in 50 mV steps on adc_core's extraction,
+one transient for each input, and takes the comparator's trip after the release in clocks as
+an analog code, before the logic rounds it. It splits each code into the ramp's own crossing
+of the input and the comparator's delay after it. meas/transfer.tcl takes the INL of every
+analog code above 0 and below 1023 against the line through the lowest and highest of them,
+and finds the input at which the analog code reaches 1023. The model's codes at the same
+inputs come from the model bench's parameters of each corner.
+
+The table comes from `make transfer`, with MODEL_RUN set to the spec folder of the CI run
+that the datasheet's results come from. The lowest input in range is 0.105 V at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst INL
+     - From the ramp's crossing
+     - From the delay
+     - Delay, 0.105 to 0.5 V
+     - Code saturates at
+   * - tt
+     - +0.43 LSB at 0.2 V
+     - +0.33 LSB
+     - +0.10 LSB
+     - 216 to 259 ns
+     - 0.497 V
+   * - ss_cold
+     - +0.35 LSB at 0.2 V
+     - +0.30 LSB
+     - +0.05 LSB
+     - 266 to 304 ns
+     - 0.461 V
+   * - ff_hot
+     - +0.67 LSB at 0.2 V
+     - +0.35 LSB
+     - +0.32 LSB
+     - 146 to 212 ns
+     - 0.541 V, extrapolated
+
+The converter's INL is 0.67 LSB at ff_hot, above 0.5 LSB, although the ramp's own INL row is
+met there. It is a bow against a line that starts at 0.105 V, just above the release level,
+and both parts of it come from that low end. The ramp reaches 0.105 V 11 to 14 clocks after
+the release, before the pair's hand-over charge has built up on it, so that crossing comes
+early against the later ones. The comparator's delay is also shortest there and grows by
+48 ns up to 0.2 V at ff_hot, against 21 ns at tt and 14 ns at ss_cold. Above 0.2 V the
+crossing's lag stays about the same and the delay grows slowly, so the INL falls back to 0
+at the top. Against a line from 0.125 V the same codes give 0.30, 0.25 and 0.43 LSB at tt,
+ss_cold and ff_hot. The single converter has no way to keep the charge off the ramp short of
+a smaller pair, which would cost offset. The column-parallel mode puts a buffer between the
+ramp and its comparators, which takes the hand-over charge off the ramp node.
+
+The delay passes 300 ns above 0.45 V at ss_cold (304 ns at 0.5 V). The delay rows hold
+0.125 and 0.175 V, where the offset budget is written, and above them the extra delay is a
+gain error that this table's INL already counts. The model takes one td at each corner, so
+its codes miss both effects, and they lie within 2 codes of the transistors' analog codes
+in the run's tables.
+
+Start-up of the reference side
+------------------------------
+
+vg, bias_gen, vb2 and M2r's drain close a loop, so the reference side could have a second
+state that a power-up settles into. The startup bench places ramp_core's and the comparator's
+extractions on a supply that rises from 0 to vdd between 1 and 6 us through 10 Ohm, with the
+100 nA sink on iref and the ramp node held at 0.3 V. It starts the loop three times, once free
+and twice with vg held, at the supply or at 0, by a 1/1 device until 10 us. Each start
+settles when the ramp current stays within 0.1 % and vb2 within 1 mV of their final values,
+counted from the supply's 90 % or from the holder's release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, free start
+     - Held at the supply
+     - Held at 0
+     - Overshoot, free start
+     - Final current
+     - Final vb2
+   * - tt
+     - 1.01 us
+     - 5.63 us
+     - 3.59 us
+     - 4.8 %
+     - 100.07 nA
+     - 0.5858 V
+   * - ss_cold
+     - 1.03 us
+     - 6.19 us
+     - 3.63 us
+     - 4.4 %
+     - 100.05 nA
+     - 0.4234 V
+   * - ff_hot
+     - 1.81 us
+     - 5.07 us
+     - 3.60 us
+     - 5.0 %
+     - 100.10 nA
+     - 0.7607 V
+
+The three starts end at the same operating point at every corner, within 3e-5 % in current
+and 2 nV in vb2, so neither end of the loop holds it in a second state. The longest start at
+every corner is the one from vg held at the supply, with the mirror off. Our own row
+startup_settling holds the longest of the three starts at 10 us, the power-up time that the
+datasheet gives, and startup_operating_point holds the three final currents within 0.1 % of
+each other. The figures come from CI's `signoff run` of signoff/sialia_ramp.toml.
 
 Layout
 ------
 
-The ramp core is drawn as one cell, ramp_core, by layout/ramp_core.tcl, which places the four
-leaves that their own Magic scripts draw with the kit's device generators and wires them.
-`make layout` writes build/gds/ramp_core.gds. The capacitor array takes the right of the
-cell. The cascodes sit under the mirror against the array's lower left corner, where the
-reset switch is, so the ramp wire from M2's drain to the switch is about 6 um of Metal2 and
-Metal3. bias_gen sits above the mirror, and the iref trunk runs up the left edge.
-
-.. image:: ramp_core_layout.png
-   :width: 350
+The ramp core is drawn as one cell, ramp_core, by layout/ramp_core.tcl, which places the
+four leaves that their own Magic scripts draw with the kit's device generators and wires
+them. `make layout` writes every drawn cell to build/gds, adc_core.gds at the top. The
+capacitor array takes the right of the cell. The cascodes sit under the mirror against the
+array's lower left corner, where the reset switch is, so the ramp wire from M2's drain to
+the switch is about 6 um of Metal2 and Metal3. bias_gen sits above the mirror, and the iref
+trunk runs up the left edge.
 
 .. list-table::
    :header-rows: 1
@@ -206,18 +340,92 @@ from its edge into vg, d_ref, d_ramp or ramp moves about 0.12 LSB onto the ramp.
 rst_coupling bench of the core's configuration reads that coupling from the extraction
 with meas/rst_coupling.tcl.
 
-signoff judges the core twice. signoff/ramp_core.toml is of kind analog and lists the core
-and its four leaves with their layouts, so each gets DRC, LVS and extraction, and it holds
-the locked output resistance row on the core's extraction. In signoff/sialia_ramp.toml
-ramp_core has its layout key, so every bench that places it (rout, node_rout, ramp_inl,
-comparator_delay, conversion and power) simulates the extraction. The planted fault
-cascode_well_on_vdda joins M2's n-well to the mirror's, which LVS must refuse.
+layout/comparator.tcl draws the comparator as a cell of 54.0 by 49.4 um (2,668 um2). The pair
+sits over its mirror, the second stage to the left, and the tail and the bias capacitor CB
+on top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Matching and placement
+   * - M1, M2
+     - two-finger cells in the order A B B A (A for M1, B for M2) with a dummy finger at each
+       end, in one orientation and one n-well on tail, tied at both ends. Each cell's
+       middle strip is the drain that its fingers share, and drain and gate stubs of equal
+       length cross both tracks, so only their vias differ
+   * - M3a to M3d, M4a to M4d
+     - one row under the pair in the same pattern between two dummies (dummy 3a 4a 4b 3b
+       3c 4c 4d 3d dummy), neighbours in a stack bridged on Metal1, the rest on two Metal2
+       tracks under the row
+   * - M5 to M8
+     - M5 and M8 beside the mirror under the o1 track, M6 and M7 in their own n-well below
+       them, so o1 and o2 stay a few um long
+   * - MT
+     - twelve units of the 1/2 bias diode in rows of four over their own vdda rails
+   * - CB
+     - one 28 um cap_cmim beside the tail, top plate on vbp_comp, bottom plate on vdda
+
+Every NMOS lies within 20 um of a substrate tie, by meas/layout_rules.py on the comparator's
+GDS. The schematic lost its wire-load capacitors once the comparator was drawn, since the
+extraction now carries the wiring.
+
+layout/adc_core.tcl places ramp_core at its own origin and the comparator, turned upside down,
+in the empty corner above bias_gen, so adc_core keeps ramp_core's 33,201 um2. The ramp leaves
+ramp_core's ramp wire on a Metal4 riser that climbs the clear column between the mirror and
+the capacitor array, with a vssa shield on each side and nothing else in the column, and
+turns on Metal3 into inp. o1, o2 and out lie at the far end of the comparator from it. In the
+extraction the ramp couples 0.013 fF to o1, 0.014 fF to o2 and 0.009 fF to comp, and its
+largest coupling, 4.4 fF to vin, lies inside the comparator between the pair's gates.
+vbp_comp runs from ramp_core's Metal4 port to the comparator on Metal4 and Metal2, and
+Metal1 straps join bias_gen's vdda rail to the comparator's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - adc_core port
+     - Layer
+     - Place
+   * - vdda
+     - Metal1
+     - strap between bias_gen and the comparator
+   * - vssa
+     - Metal1
+     - riser beside the iref trunk
+   * - iref, vstart, rst_ramp
+     - as in ramp_core
+     - bottom edge
+   * - vin
+     - Metal3
+     - top edge, straight up from inn
+   * - comp
+     - Metal3
+     - left edge, the short way from out
+
+comp leaves by the shortest way, because the output inverter's weak pull-up charges every
+fF of its wire on the rising trip.
+
+.. image:: adc_core_layout.png
+   :width: 350
+
+signoff judges the drawn cells in three configurations. signoff/ramp_core.toml is of kind
+analog and lists the core and its four leaves with their layouts, so each gets DRC, LVS and
+extraction, and it holds the locked output resistance row on the core's extraction.
+signoff/adc_core.toml, of kind analog as well, lists all seven cells with their layouts and
+holds the specification's ramp_inl row on adc_core's extraction at every corner. In
+signoff/sialia_ramp.toml ramp_core, the comparator and adc_core have their layout keys, so
+every bench that places them (rout, node_rout, ramp_inl, comparator_delay,
+comparator_offset, handover, startup, conversion, power and the model's block runs)
+simulates the extraction, and each run's netlist header says so. Only the kit's buffers at
+the logic interface stay schematics. The planted fault cascode_well_on_vdda joins M2's n-well
+to the mirror's, which LVS must refuse.
 
 The kit's deck checks LU.b by whole shapes, so meas/layout_rules.py measures LU.b point by
 point (every part of N+ outside a well within 20 um of a contacted substrate tie) and the
 wide-metal spacing (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to 5
 wider than 0.39 um, over runs above 1 um, 0.6 um where width and run pass 10 um, and 5 um
-on TopMetal2 wider than 5 um over 50 um). `make test` runs it on the core's GDS, and
+on TopMetal2 wider than 5 um over 50 um). `make test` runs it on the GDS of ramp_core, the
+comparator and adc_core, and
 tests/layout_rules.test runs it on small cases that tests/cases/layout_rule_cases.py
 writes, one passing and one failing for each rule.
 
@@ -324,14 +532,14 @@ Each fault is a patch that signoff applies to a copy of the project.
    * - comparator_buffer_inverting
      - comp reaches the logic through the kit's inv_1 in place of buf_1 in the top netlist,
        so the logic sees comp inverted
-     - not counted. The 0.100 V conversion runs to full scale past its slot, so the
-       conversion and model benches stop with an error and print no figure, which signoff
-       does not take as a catch (listed in signoff/pending)
+     - conversions_finished, which reads 0 at tt. The 0.100 V conversion runs to full
+       scale past its slot, and no slot ends on its own done
    * - tail_single_unit
-     - the comparator's tail MT left at the multiplier of 1 that a placed device starts
-       with, in place of 12
-     - comparator_delay_0125, whose delay reaches 1.30 us at tt. The model's td comes from
-       the same deck
+     - the comparator's tail MT left at one unit in place of 12, in the schematic (the
+       multiplier that a placed device starts with) and in the layout script alike, so LVS
+       still matches
+     - comparator_delay_0125 on the extraction, whose delay reaches 1.38 us at tt. The
+       model's td comes from the same deck
    * - nominal_capacitance
      - the model's time constant written with the nominal 25.6 pF in place of its
        CAPACITANCE parameter
@@ -356,8 +564,16 @@ clock, sg13g2_buf_1 on the switch gate and on comp).
 Icarus can only start once in an ngspice process, so the conversion bench runs its four
 conversions in one transient, one 30 us slot each. vin steps at the start of a slot while
 the ramp is held in reset, start rises 0.45 us into the slot, and each conversion must end
-on its own done edge within 26 us of its release. A conversion that misses its slot fails
-the run, and the code is read 50 ns after done rises.
+on its own done edge within 26 us of its release. The deck looks for each slot's release in
+the first 5 us of the slot and takes the first done edge after it, so one late done can't
+move the later slots' codes onto the wrong inputs. The code is read 50 ns after done rises.
+
+The deck prints conversions_finished, the number of slots whose done came in time, and our
+own row holds it at 4 at every corner. A slot without its done reads -1 for its code, and a
+step that needs such a code reads -1 (smaller step) or 1024 (difference), so the code and
+step rows fail along with it. The model bench runs the same deck for its transistor codes,
+and a -1 there fails model_agreement. The power bench has one conversion and prints no
+figure at all when it has no done, which fails its row as well.
 
 logic_bench runs ramp_ctrl around the real-number model with the typical corner's
 parameters, and the bench itself drives comp where a case needs a trip in an exact clock.

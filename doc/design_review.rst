@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the specification
-and the plan, and a second time later by reading. Each row is a failing case that was shown,
+and the plan, a second time later by reading, and the landed design once more with runs of
+it (the S rows). Each row is a failing case that was shown,
 the fix that went into the plan or the design, and the run that covers it. Each result says
 whether it comes from the schematic or the extracted core.
 
@@ -26,9 +27,9 @@ whether it comes from the schematic or the extracted core.
        takes the release level as a parameter of its own.
      - ramp_inl prints release_mv at every corner, and the model bench takes it as the
        model's release level at each corner, from the same fit.
-     - release_mv is 0.163, 0.199 and 0.154 mV at tt, ss_cold and ff_hot on the extracted
-       core, below 0.6 LSB at every corner. The model's codes agree with the transistors'
-       within 1 LSB at every corner (`signoff sim` of the model bench at each corner).
+     - release_mv is 0.163, 0.199 and 0.152 mV at tt, ss_cold and ff_hot on adc_core's
+       extraction, below 0.6 LSB at every corner. The model's codes agree with the
+       transistors' within 1 LSB at every corner (CI's `signoff run`).
    * - R2
      - high
      - At vin = 0.100 V the comparator is high through reset, and count - latency wrapped
@@ -46,10 +47,11 @@ whether it comes from the schematic or the extracted core.
      - medium
      - At ss_cold the ramp takes 21.1 us from 0.1 to 0.175 V, so a 22 us window left one
        or two clocks, and a 1 % slope shortfall lost the 0.175 V code.
-     - Each conversion ends on its own done edge within 26 us of its release. A missing
-       done fails the run, and the code is never read without it.
+     - Each conversion ends on its own done edge within 26 us of its release, and the code
+       is never read without it. A missing done fails the conversions_finished row (S2).
      - The conversion bench prints ramp_time_0175_us and timeout_margin_us at every corner.
-     - The 0.175 V conversion takes 19.5, 21.4 and 17.6 us at tt, ss_cold and ff_hot, leaving at least 4.6 us.
+     - The 0.175 V conversion takes 19.8, 21.7 and 17.8 us at tt, ss_cold and ff_hot, leaving at
+       least 4.3 us (extracted adc_core).
    * - R4
      - medium
      - The delay sqrt(2 C1 dV1 / (gm1 S)) held the 3 LSB line only for a small first-stage
@@ -62,7 +64,7 @@ whether it comes from the schematic or the extracted core.
        model bench takes td from the same deck, on the 3.9 mV/us ramp at 0.125 and
        0.175 V.
      - Delay 55 to 73 ns over the corners with the first comparator. After its resize for
-       offset (R7, R13) the delay is 150 to 253 ns.
+       offset (R7, R13) the delay is 169 to 277 ns on the drawn comparator.
    * - R5
      - low
      - A trip after count 1022 or 1023 was synchronised after the window closed, so code
@@ -83,7 +85,7 @@ whether it comes from the schematic or the extracted core.
        benches fit CI. With the drawn core and its configuration, a clean-clone .ci/run took
        7 min 6 s of wall time on 8 cores (24 min of CPU). With the model bench, the
        logic, the flow and their faults, which rerun the model bench at every corner, it
-       took 20 min 6 s.
+       took 20 min 6 s, and with the drawn comparator and adc_core 25 min 26 s.
    * - S1
      - high
      - No assembled core is drawn, so the two rows held on the extracted core could pass
@@ -104,7 +106,8 @@ whether it comes from the schematic or the extracted core.
        (50 um2), every matched device its own instance. The tail went from 10 to 12 units.
      - comparator_offset, 30 seeded samples at tt, our own row at 3.125 mV (8 LSB) at
        3 sigma.
-     - -2.42 to +2.32 mV at 3 sigma, sigma 0.79 mV (`signoff sim`, schematic).
+     - -2.54 to +2.19 mV at 3 sigma, sigma 0.79 mV (the comparator's extraction, its bias
+       leaves as schematics).
    * - R8
      - medium
      - The open 1/0.13 switch conducts about 490 pS near 0.1 V at ff_hot, so a plain .ac
@@ -128,9 +131,9 @@ whether it comes from the schematic or the extracted core.
      - The leaf schematics had no wires, no pin directions and no symbols, and carried
        ideal 1 fF wire loads, which LVS refuses.
      - Wires drawn, pins given directions, a symbol for each leaf. The drawn leaves lost
-       their wire loads, and the comparator, not drawn, keeps its estimates on vssa.
-     - `make netlists`, and LVS of ramp_core and its leaves.
-     - LVS matched, 5 of 5 cells (`signoff run` of signoff/ramp_core.toml).
+       their wire loads, the comparator too once it was drawn.
+     - `make netlists`, and LVS of every drawn cell.
+     - LVS matched, 7 of 7 cells (`signoff run` of signoff/adc_core.toml).
    * - R11
      - medium
      - The crossings of the ranges had never been run by the project.
@@ -144,8 +147,7 @@ whether it comes from the schematic or the extracted core.
      - The switch stays 1/0.13. Its leakage is shown by node_rout and its effect held by
        ramp_inl, switch included.
      - node_rout and ramp_inl at every corner.
-     - ramp_inl 0.15, 0.13 and 0.21 LSB at tt, ss_cold and ff_hot (extracted core,
-       comparator schematic).
+     - ramp_inl 0.155, 0.133 and 0.206 LSB at tt, ss_cold and ff_hot (adc_core's extraction).
    * - R13
      - high
      - Loads of 16 um2 would put about 14 fF on the first stage's output and 320 fF on the
@@ -154,8 +156,8 @@ whether it comes from the schematic or the extracted core.
        run in moderate inversion, the second stage shares their channel length, and the
        tail rose to 12 units.
      - comparator_delay at every corner, comparator_offset at tt.
-     - Delay 202, 246 and 150 ns at 0.125 V and 212, 253 and 171 ns at 0.175 V at tt,
-       ss_cold and ff_hot (schematic comparator, extracted core).
+     - Delay 223, 270 and 169 ns at 0.125 V and 234, 277 and 190 ns at 0.175 V at tt,
+       ss_cold and ff_hot (adc_core's extraction).
    * - R14
      - medium
      - Each fF from rst_ramp's edge into vg, d_ref, d_ramp or ramp moves about 0.12 LSB onto
@@ -171,11 +173,54 @@ whether it comes from the schematic or the extracted core.
      - ramp_core has its own file and its layout key in the models configuration, and the
        benches that judge the core place it. mirror and rout_formula place the leaves.
      - The run netlists of rout, node_rout, ramp_inl, comparator_delay, conversion and
-       power.
-     - Their netlists hold "ramp_core, extracted by Magic" (`signoff sim` at tt).
+       power, and of the drawn comparator and adc_core once they were drawn.
+     - Their netlists hold "ramp_core, extracted by Magic", and those that place adc_core
+       or the comparator "adc_core, extracted by Magic" or "comparator, extracted by Magic"
+       (the conversion, model and transfer runs at tt).
    * - R16
      - medium
      - An offset read from a trip on a ramp counts slope times delay as offset.
      - The offset is the static trip point of a .dc sweep, for each seeded sample.
      - comparator_offset at tt.
      - As R7.
+   * - S2
+     - high
+     - The planted fault comparator_buffer_inverting stalls the first conversion past its
+       slot. The conversion and model benches stopped with an error and no figure, which
+       signoff does not count as a catch, so the fault stood in signoff/pending and the
+       models configuration ended SIGNOFF OPEN.
+     - The conversion deck finds each slot's release and done from the edges, prints
+       conversions_finished, and reads -1 for the code of a slot without its done. The
+       fault is aimed at that row.
+     - conversions_finished at every corner, our own row at 4.
+     - 4 at every corner, and 0 with the fault at tt (`signoff run` of
+       signoff/sialia_ramp.toml).
+   * - S3
+     - medium
+     - ramp_inl holds the comparator's input at 0.55 V, outside the range. A run of the
+       landed design at ss_cold showed the ramp falling 0.43 LSB behind its line by the
+       crossing of 0.45 V and the delay growing from 246 to 270 ns between 0.125 and
+       0.45 V, so the converter's INL was shown by no figure.
+     - `make transfer` converts 0.1 to 0.5 V at each corner on transistors, takes the trip
+       after release in clocks as an analog code, and gives its INL and the input at which
+       the code saturates.
+     - `make transfer`, outside CI.
+     - 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot (adc_core's extraction), above
+       0.5 LSB at ff_hot. The design notes say what sets it (Converter transfer).
+   * - S4
+     - medium
+     - The pair's hand-over charge was an estimate of about 0.4 LSB in the offset table.
+     - The handover bench runs adc_core's ramp with the comparator tripping at 0.175 V and
+       with it never tripping, and prints the shift between them.
+     - handover at every corner, our own row handover_shift at 0.5 LSB.
+     - 0.442, 0.418 and 0.453 LSB at tt, ss_cold and ff_hot (adc_core's extraction).
+   * - S5
+     - medium
+     - vg, bias_gen, vb2 and M2r's drain close a loop, yet the plan said that no start-up
+       applied.
+     - The startup bench raises vdda from 0 with the 100 nA sink present, and starts the
+       loop free and with vg held at either rail.
+     - startup at every corner, our own rows startup_settling at 10 us and
+       startup_operating_point at 0.1 %.
+     - Settling in 5.63, 6.19 and 5.07 us at tt, ss_cold and ff_hot, and the three starts
+       within 3e-5 % of each other in current (ramp_core's and the comparator's extractions).

@@ -32,51 +32,62 @@ vb2->| ramp_source  M2r   M2     |   cascodes, each in its own n-well
 
 ## Results
 
-The ramp core (mirror_array, ramp_source, bias_gen and ramp_cap) is drawn as one cell,
-ramp_core, and every bench that places it simulates its extraction. The comparator, the
-kit's cells at the logic interface and the logic are not drawn and run as schematics and in
-Icarus. The source column says which. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C,
-passives wcs) and ff_hot (1.32 V, 70 C, passives bcs).
+The analog core is drawn. ramp_core holds the mirror, the cascodes, the bias and the
+capacitor with its switch, and adc_core places ramp_core and the comparator and wires them.
+Every bench that places them simulates their extractions, and only the kit's cells at the
+logic interface run as schematics and the logic in Icarus. The source column says which. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 70 C,
+passives bcs).
 
-Each figure comes from `signoff sim signoff/sialia_ramp.toml BENCH --corner CORNER`, one run
-of each bench at each corner, except rst_coupling and the area, which come from
-`signoff run signoff/ramp_core.toml`. CI's `signoff run` of both configurations repeats them.
+Every figure comes from one clean clone's .ci/run, from its `signoff run` of
+signoff/sialia_ramp.toml, except rst_coupling and the areas, which come from its runs of
+signoff/ramp_core.toml and signoff/adc_core.toml. `signoff sim signoff/sialia_ramp.toml BENCH
+--corner CORNER` runs one bench at one corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| ramp source output resistance, lowest over 0.1 to 0.55 V (rout) | at least 15 GOhm | 86.0 | 52.5 | 103.0 | extraction |
-| ramp INL from 0.1 to 0.5 V, reset switch included (ramp_inl) | at most 0.5 LSB | 0.154 | 0.132 | 0.209 | extraction, comparator schematic |
-| ramp release level above vstart, from the line fitted to the ramp (ramp_inl) | none | 0.163 mV | 0.199 mV | 0.154 mV | extraction |
+| ramp source output resistance, lowest over 0.1 to 0.55 V (rout) | at least 15 GOhm | 86.0 | 52.5 | 103.0 | ramp_core extracted |
+| ramp INL from 0.1 to 0.5 V, reset switch included (ramp_inl) | at most 0.5 LSB | 0.155 | 0.133 | 0.206 | adc_core extracted |
+| ramp release level above vstart, from the line fitted to the ramp (ramp_inl) | none | 0.163 mV | 0.199 mV | 0.152 mV | adc_core extracted |
 | ramp current against the reference, 30 mismatch samples (mirror) | within 8 % at 3 sigma | -3.4 to +4.1 % | | | schematic |
-| code for 0.125 V (conversion) | 56 to 72 at tt | 66 | 72 | 59 | extraction, comparator schematic |
+| code for 0.125 V (conversion) | 56 to 72 at tt | 66 | 73 | 59 | adc_core extracted, kit cells as schematics, ramp_ctrl in Icarus |
 | code for 0.150 V (conversion) | none | 130 | 143 | 117 | as above |
-| code for 0.175 V (conversion) | 184 to 200 at tt | 194 | 214 | 175 | as above |
-| smaller code step (conversion) | at least 1 LSB | 64 | 71 | 58 | as above |
-| difference of the two code steps (conversion) | at most 2 LSB | 0 | 0 | 0 | as above |
+| code for 0.175 V (conversion) | 184 to 200 at tt | 195 | 214 | 175 | as above |
+| smaller code step (conversion) | at least 1 LSB | 64 | 70 | 58 | as above |
+| difference of the two code steps (conversion) | at most 2 LSB | 1 | 1 | 0 | as above |
 | code for 0.100 V (conversion, our own row) | 0 | 0 | 0 | 0 | as above |
-| margin of the slowest conversion to the 26 us timeout (conversion) | none | 6.3 us | 4.3 us | 8.2 us | as above |
+| conversions that end on their own done in their slots (conversion, our own row) | 4 | 4 | 4 | 4 | as above |
+| margin of the slowest conversion to the 26 us timeout (conversion) | none | 6.2 us | 4.3 us | 8.2 us | as above |
 | analog supply power over a conversion of 0.3 V (power) | at most 4 uW at tt | 2.43 uW | | | as above |
-| comparator delay at 0.125 / 0.175 V (comparator_delay, our own rows) | at most 300 ns | 202 / 212 ns | 246 / 253 ns | 150 / 171 ns | as above |
-| comparator offset, 30 mismatch samples (comparator_offset, our own row) | within 3.125 mV at 3 sigma | -2.42 to +2.32 mV | | | schematic |
-| comparator offset without mismatch (comparator_offset) | none | +0.04 mV | +0.13 mV | -0.09 mV | schematic |
+| comparator delay at 0.125 / 0.175 V (comparator_delay, our own rows) | at most 300 ns | 223 / 234 ns | 270 / 277 ns | 169 / 190 ns | adc_core extracted |
+| comparator offset, 30 mismatch samples (comparator_offset, our own row) | within 3.125 mV at 3 sigma | -2.54 to +2.19 mV | | | comparator extracted, its bias as schematics |
+| ramp left behind by the pair's hand-over at 0.175 V (handover, our own row) | at most 0.5 LSB | 0.442 | 0.418 | 0.453 | adc_core extracted |
+| power-up time of the ramp current and vb2, longest of three starts (startup, our own row) | at most 10 us | 5.63 us | 6.19 us | 5.07 us | ramp_core and comparator extracted |
+| final ramp current, largest difference between the three starts (startup, our own row) | at most 0.1 % | 8e-6 % | 2e-5 % | 7e-6 % | as above |
 | largest gap of the Rout formula to .ac (rout_formula, our own row) | at most 10 % | 0.14 % | 0.06 % | 0.33 % | schematic |
-| whole ramp node with the switch open, lowest (node_rout, our own stretch row) | at least 15 GOhm | 70.2 | 52.5 | 2.0 | extraction |
-| reset switch leakage, largest over the ramp (node_rout) | none | 0.56 pA | 0.003 pA | 33.9 pA | extraction |
-| rst_ramp coupling into ramp, vg, d_ref and d_ramp (rst_coupling, our own row) | at most 0.5 fF | 0.038 fF | | | extraction |
-| largest code difference of the model to the transistors (model) | at most 2 LSB | 1 | 1 | 1 | model against the conversion |
+| whole ramp node with the switch open, lowest (node_rout, our own stretch row) | at least 15 GOhm | 70.2 | 52.5 | 2.0 | ramp_core extracted |
+| reset switch leakage, largest over the ramp (node_rout) | none | 0.56 pA | 0.003 pA | 33.9 pA | ramp_core extracted |
+| rst_ramp coupling into ramp, vg, d_ref and d_ramp (rst_coupling, our own row) | at most 0.5 fF | 0.038 fF | | | ramp_core extracted |
+| largest code difference of the model to the transistors (model) | at most 2 LSB | 1 | 1 | 0 | model against the conversion as above |
 | failed checks of the logic bench (logic_bench) | 0 | 0 | | | RTL and model in Icarus |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
 | worst setup and hold slack, slow and fast Liberty, 5 % derate (flow) | at least 0 | 9.567 / 0.111 ns | | | routed netlist |
 | detailed-routing violations (flow) | 0 | 0 | | | routed netlist |
 | failed checks of the logic bench on the routed netlist (flow, our own row) | 0 | 0 | | | routed netlist in Icarus |
 
-ramp_core is DRC clean in the kit's deck and matches its schematic in LVS, as are its four
-leaves, and its area is 33,201 um2 (ramp_core.area_um2). The codes at ss_cold and ff_hot
-follow the capacitor's corner (1.1 and 0.9 times nominal), and the specification holds them
-to ideal at tt only. The stretch row for the output resistance, at least 50 GOhm, is met at
-every corner. node_rout's stretch row is missed at ff_hot, where the open reset switch
-conducts near 0.1 V. That costs the ramp nothing that ramp_inl would not show, and a longer
-switch would cost charge injection (design notes, Output resistance).
+Every drawn cell is DRC clean in the kit's deck and matches its schematic in LVS, the four
+leaves, ramp_core, the comparator and adc_core. adc_core keeps ramp_core's 33,201 um2
+(adc_core.area_um2), since the comparator's 2,668 um2 fill a corner of that box that was
+empty. The codes at ss_cold and ff_hot follow the capacitor's corner (1.1 and 0.9 times
+nominal), and the specification holds them to ideal at tt only. The stretch row for the
+output resistance, at least 50 GOhm, is met at every corner. node_rout's stretch row is
+missed at ff_hot, where the open reset switch conducts near 0.1 V. That costs the ramp
+nothing that ramp_inl would not show, and a longer switch would cost charge injection
+(design notes, Output resistance).
+
+The converter's own INL, from the comparator's trip times at eleven inputs (`make transfer`,
+outside CI), is 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot on adc_core's extraction.
+At ff_hot it is above 0.5 LSB. The design notes say what sets it (Converter transfer).
 
 ## Use
 
@@ -94,15 +105,16 @@ runs:
     make test
 
 The test builds the netlists, the logic and the layout from source, runs the tcltest cases
-and our own layout rule check on the core, then `signoff run` of signoff/ramp_core.toml and
-of signoff/sialia_ramp.toml, whole. A clean clone's .ci/run took 20 min 6 s on 8 cores, and
-the run of signoff/sialia_ramp.toml ended SIGNOFF OPEN for the one planted fault that
-signoff/pending lists.
+and our own layout rule check on the GDS of ramp_core, the comparator and adc_core, then
+`signoff run` of signoff/ramp_core.toml, signoff/adc_core.toml and signoff/sialia_ramp.toml,
+whole. A clean clone's .ci/run with an empty HOME took 25 min 26 s on 8 cores, and each of
+the three runs ended SIGNOFF PASS with signoff/pending empty.
 
 Each bench alone at the typical corner, through `signoff sim`, is a make target of its own
-name (`make rout`, `make ramp_inl`, `make conversion`, `make model`, `make logic_bench`,
-`make flow` and so on, and `make rst_coupling` for the core's configuration). `make layout`
-writes the drawn core to build/gds/ramp_core.gds from the Magic scripts in layout/.
+name (`make rout`, `make ramp_inl`, `make conversion`, `make handover`, `make startup`,
+`make model`, `make logic_bench`, `make flow` and so on, and `make rst_coupling` for the
+core's configuration). `make layout` writes every drawn cell to build/gds from the Magic
+scripts in layout/, adc_core.gds at the top, and `make figures` draws its plot.
 
 The datasheet's tables and plots come from a run folder that holds the model, ramp_inl and
 rout benches at every corner, by default build/signoff/sialia_ramp/spec of the last
@@ -116,20 +128,26 @@ They take about 25 minutes, and their results are kept in the design notes:
 
     make crossings
 
+The converter's transfer at eleven inputs from 0.1 to 0.5 V, on transistors at each corner,
+with the model's codes beside it, also runs outside CI and takes its model parameters from a
+run folder in the same way:
+
+    make transfer MODEL_RUN=build/signoff/sialia_ramp/spec
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | leaf cells as xschem schematics with their symbols, ramp_core.spice, adc_core.spice and sialia_ramp.spice above them |
-| layout | a Magic script for each drawn leaf and one for ramp_core |
+| layout | a Magic script for each drawn leaf, the comparator, ramp_core and adc_core |
 | rtl | ramp_ctrl, the conversion logic |
 | model | the real-number model of the ramp core and the comparator |
 | flow | ramp_ctrl's configuration, constraints and hooks for OpenROAD-flow-scripts, and its figures |
-| benches | ngspice decks, the shared fixture, the d_cosim wiring, the crossings configuration, the model bench and the logic benches |
-| meas | the ramp INL measurement, the model's full-code linearity and the rst_ramp coupling (Tcl), the layout rule check (KLayout Python) |
+| benches | ngspice decks, the shared fixture, the d_cosim wiring, the crossings and transfer configurations, the model benches and the logic benches |
+| meas | the ramp INL measurement, the converter's transfer, the model's full-code linearity and the rst_ramp coupling (Tcl), the layout rule check (KLayout Python) |
 | tests | tcltest cases, their inputs in tests/cases and the planted faults |
-| signoff | the two configurations, the locked limits and the pending list |
+| signoff | the three configurations, the locked limits and the pending list |
 | doc | the datasheet, the design notes, the design review table, the failure notes, the plots and the scripts that draw them |
-| mk | the make targets of the layout, logic, model, flow and crossings |
+| mk | the make targets of the layout, logic, model, flow, crossings and transfer |
 
 The project is licensed under the Apache License 2.0 (LICENSE).
