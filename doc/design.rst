@@ -532,8 +532,9 @@ Each fault is a patch that signoff applies to a copy of the project.
    * - comparator_buffer_inverting
      - comp reaches the logic through the kit's inv_1 in place of buf_1 in the top netlist,
        so the logic sees comp inverted
-     - conversions_finished, which reads 0 at tt. The 0.100 V conversion runs to full
-       scale past its slot, and no slot ends on its own done
+     - code_0125, which reads -1 and is judged at tt alone. The 0.100 V conversion runs to
+       full scale past its slot, no slot ends on its own done, and conversions_finished
+       reads 0 in the same run
    * - tail_single_unit
      - the comparator's tail MT left at one unit in place of 12, in the schematic (the
        multiplier that a placed device starts with) and in the layout script alike, so LVS
@@ -543,8 +544,11 @@ Each fault is a patch that signoff applies to a copy of the project.
    * - nominal_capacitance
      - the model's time constant written with the nominal 25.6 pF in place of its
        CAPACITANCE parameter
-     - model_agreement at ss_cold and ff_hot, where the capacitor's corner moves the
-       transistors' codes by about a tenth
+     - the model's equation test (tests/adc_core_model.test), whose cases with the capacitor
+       at 1.1 and 0.9 times nominal fail. model_agreement fails too at ss_cold and ff_hot,
+       where the capacitor's corner moves the transistors' codes by about a tenth, but a
+       fault reruns its row's corners one after another, and three model runs took 27
+       minutes
    * - trip_armed_late
      - ramp_ctrl arms trip detection one clock late (count > 2 in place of count >= 2), so
        code 0 can't be stored
@@ -599,4 +603,7 @@ Real-number model
 model/adc_core_model.sv models the ramp core and the comparator with five parameters that
 the model bench takes from block runs at each corner. The datasheet gives its equation, its
 parameters at each corner, its agreement with the transistors and the full-code linearity
-that `make linearity` sweeps from it.
+that `make linearity` sweeps from it. The model's equation test converts 0.125, 0.15 and
+0.175 V through the model and ramp_ctrl with four parameter sets, the capacitor at 0.9, 1
+and 1.1 times nominal among them, and holds each code within the clock below the count that
+the ramp's equation gives.

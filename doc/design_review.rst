@@ -191,7 +191,8 @@ whether it comes from the schematic or the extracted core.
        models configuration ended SIGNOFF OPEN.
      - The conversion deck finds each slot's release and done from the edges, prints
        conversions_finished, and reads -1 for the code of a slot without its done. The
-       fault is aimed at that row.
+       fault is aimed at code_0125, which is judged at tt alone, so it costs one
+       conversion run.
      - conversions_finished at every corner, our own row at 4.
      - 4 at every corner, and 0 with the fault at tt (`signoff run` of
        signoff/sialia_ramp.toml).

@@ -250,8 +250,8 @@ first done after it within 26 us, from the edge vectors rather than from measure
 fail, and prints conversions_finished, which our own row holds at 4 at every corner. A slot
 without its done reads -1 for its code, and the steps that need it read -1 and 1024, so the
 code and step rows fail too. With the inverting buffer the deck prints conversions_finished = 0
-and codes of -1 at tt (`signoff sim` of conversion in a patched copy), and the fault is now
-aimed at that row.
+and codes of -1 at tt (`signoff sim` of conversion in a patched copy), and the fault was
+aimed at that row until CI ran past its 30 minutes (below).
 
 Model bench on the cells' separate extractions
 ----------------------------------------------
@@ -271,3 +271,15 @@ Icarus and unpacked array parameters
 The transfer target's model bench first kept its eleven inputs in an unpacked array
 localparam, which Icarus refuses ("unpacked array parameters are not supported yet"). A
 function with a case statement gives them now.
+
+CI past its 30 minutes
+----------------------
+
+A clean clone's .ci/run on the drawn core took 38 min 3 s, where one a few commits earlier,
+with the same benches and faults, had taken 25 min 26 s. signoff runs a fault's corners one after another, and
+two faults reran whole-circuit transients on adc_core's extraction at all three corners. The
+nominal_capacitance fault reran the model bench (27 minutes) and comparator_buffer_inverting
+the conversion bench (25 minutes), while each of those runs takes 8 to 10 minutes. The model
+fault is now caught by the model's equation test, which compares its codes with the ramp's
+equation off the nominal capacitor in seconds. The buffer fault is aimed at code_0125, which
+reads -1 with it and is judged at tt alone, so it costs one conversion run.

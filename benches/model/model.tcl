@@ -121,9 +121,30 @@ proc ::model_bench::simulate {name deck names} {
     return [figures $text $names $name.log]
 }
 
+# The model's codes for the conversion deck's inputs, built and run in the current folder
+proc ::model_bench::convert {parameters} {
+    variable root
+    set options {}
+    dict for {name value} $parameters {
+        lappend options -Pmodel_conversion.$name=$value
+    }
+    if {[catch {
+        exec iverilog -g2012 -o model.vvp {*}$options \
+            [file join $root model adc_core_model.sv] [file join $root rtl ramp_ctrl.sv] \
+            [file join $root benches model model_adc.sv] \
+            [file join $root benches model model_conversion.sv] 2>@1
+        exec vvp -n model.vvp > model.log 2>@1
+    } message]} {
+        fail "the model's conversion failed: $message"
+    }
+    set in [open model.log]
+    set text [read $in]
+    close $in
+    return [figures $text {code_0125 code_0150 code_0175} model.log]
+}
+
 proc ::model_bench::main {} {
     global env
-    variable root
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq ""} {
             fail "$name is not set"
@@ -144,26 +165,12 @@ proc ::model_bench::main {} {
     set transistor [simulate conversion benches/conversion.sp {code_0125 code_0150 code_0175}]
 
     # Model conversion
-    set options {}
     set out [open parameters.txt w]
     dict for {name value} $parameters {
-        lappend options -Pmodel_conversion.$name=$value
         puts $out "$name $value"
     }
     close $out
-    if {[catch {
-        exec iverilog -g2012 -o model.vvp {*}$options \
-            [file join $root model adc_core_model.sv] [file join $root rtl ramp_ctrl.sv] \
-            [file join $root benches model model_adc.sv] \
-            [file join $root benches model model_conversion.sv] 2>@1
-        exec vvp -n model.vvp > model.log 2>@1
-    } message]} {
-        fail "the model's conversion failed: $message"
-    }
-    set in [open model.log]
-    set text [read $in]
-    close $in
-    set model [figures $text {code_0125 code_0150 code_0175} model.log]
+    set model [convert $parameters]
 
     # Figures
     dict with parameters {
