@@ -85,7 +85,10 @@ whether it comes from the schematic or the extracted core.
        benches fit CI. With the drawn core and its configuration, a clean-clone .ci/run took
        7 min 6 s of wall time on 8 cores (24 min of CPU). With the model bench, the
        logic, the flow and their faults, which rerun the model bench at every corner, it
-       took 20 min 6 s, and with the drawn comparator and adc_core 25 min 26 s.
+       took 20 min 6 s. With the drawn comparator and adc_core it took 25 min 26 s once and
+       38 min 3 s in a later run, as two faults reran whole-circuit transients at
+       three corners one after another. With those faults aimed at short runs it took
+       14 min 14 s.
    * - S1
      - high
      - No assembled core is drawn, so the two rows held on the extracted core could pass
@@ -194,8 +197,8 @@ whether it comes from the schematic or the extracted core.
        fault is aimed at code_0125, which is judged at tt alone, so it costs one
        conversion run.
      - conversions_finished at every corner, our own row at 4.
-     - 4 at every corner, and 0 with the fault at tt (`signoff run` of
-       signoff/sialia_ramp.toml).
+     - 4 at every corner. With the fault, code_0125 reads -1 and conversions_finished 0
+       at tt (`signoff run` of signoff/sialia_ramp.toml).
    * - S3
      - medium
      - ramp_inl holds the comparator's input at 0.55 V, outside the range. A run of the

@@ -107,7 +107,7 @@ runs:
 The test builds the netlists, the logic and the layout from source, runs the tcltest cases
 and our own layout rule check on the GDS of ramp_core, the comparator and adc_core, then
 `signoff run` of signoff/ramp_core.toml, signoff/adc_core.toml and signoff/sialia_ramp.toml,
-whole. A clean clone's .ci/run with an empty HOME took 25 min 26 s on 8 cores, and each of
+whole. A clean clone's .ci/run with an empty HOME took 14 min 14 s on 8 cores, and each of
 the three runs ended SIGNOFF PASS with signoff/pending empty.
 
 Each bench alone at the typical corner, through `signoff sim`, is a make target of its own
