@@ -12,7 +12,7 @@ start_cell adc_core
 # so o1, o2 and out stay at the far end of the comparator from it.
 set comparator_x 1.0
 set comparator_bottom 56.5
-set comparator_height 49.4
+set comparator_height 64.1
 set comparator_top [expr {$comparator_bottom + $comparator_height}]
 set core_top 176.8
 
