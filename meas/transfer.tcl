@@ -1,4 +1,5 @@
-# Converter INL from the analog codes of the transfer bench, and the input at which the code saturates
+# Converter INL from the analog codes of the transfer bench, its crossing and delay parts, the
+# comparator's delay, vin's current, and the input at which the code saturates
 
 namespace eval ::transfer {
     variable names {0100 0105 0125 0150 0200 0250 0300 0350 0400 0450 0500}
@@ -6,8 +7,14 @@ namespace eval ::transfer {
     variable lsb 0.390625e-3
     variable full_scale 1023
     variable least_in_range 3
+    variable clock_ns 100.0
+    # An analog code that differs from its crossing code plus its delay by more than this many
+    # clocks is garbled. The bench prints nine digits.
+    variable sum_tolerance 1e-3
     variable figures {inl_lsb inl_peak_lsb inl_peak_v inputs_in_range lowest_in_range_v
-        highest_in_range_v saturation_v saturation_extrapolated}
+        highest_in_range_v saturation_v saturation_extrapolated
+        crossing_inl_lsb delay_inl_lsb crossing_at_peak_lsb delay_at_peak_lsb
+        delay_max_ns delay_spread_ns input_current_before_na input_current_through_na}
     variable usage "usage: transfer.tcl ?-model FILE? ?-corner NAME? ?FILE?"
     # A plain decimal number as ngspice and Icarus write it: no nan, inf or hex.
     variable number_re {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -23,11 +30,12 @@ proc ::transfer::volts {name} {
     expr {[scan $name %d] / 1000.0}
 }
 
-# The codes that file prints as "PREFIX_NAME = number", a dict by input name. Every input
-# must be there, and the last line of a name counts.
-proc ::transfer::read_codes {file prefix} {
+# The numbers that file prints as "PREFIX_NAME = number", a dict by input name. Every input of
+# wanted (by default all) must be there, and the last line of a name counts.
+proc ::transfer::read_codes {file prefix {wanted {}}} {
     variable names
     variable number_re
+    if {![llength $wanted]} {set wanted $names}
     if {![file isfile $file]} {Fail missing "$file: no such file"}
     if {[catch {set channel [open $file r]; try {read $channel} finally {close $channel}} text]} {
         Fail missing "$file: cannot read: $text"
@@ -39,7 +47,7 @@ proc ::transfer::read_codes {file prefix} {
         }
     }
     set codes {}
-    foreach name $names {
+    foreach name $wanted {
         if {![dict exists $found $name]} {Fail missing "$file prints no ${prefix}_$name"}
         set value [dict get $found $name]
         if {![regexp $number_re $value] || !(abs([scan $value %g]) < 1e300)} {
@@ -59,6 +67,29 @@ proc ::transfer::ideal {name} {
     expr {min(max($code, 0), $full_scale)}
 }
 
+# Each value's distance from the line through those of the first and last names, a dict by
+# name, with 0 at both ends.
+proc ::transfer::endpoint_errors {values names} {
+    set low [lindex $names 0]
+    set high [lindex $names end]
+    set slope [expr {([dict get $values $high] - [dict get $values $low]) / ([volts $high] - [volts $low])}]
+    set errors {}
+    foreach name $names {
+        set line [expr {[dict get $values $low] + $slope * ([volts $name] - [volts $low])}]
+        dict set errors $name [expr {$name in [list $low $high] ? 0.0 : [dict get $values $name] - $line}]
+    }
+    return $errors
+}
+
+# The name of the value of largest magnitude in a dict, the first of equal ones.
+proc ::transfer::largest {values} {
+    lassign {{} -1.0} found worst
+    dict for {name value} $values {
+        if {abs($value) > $worst} {lassign [list $name [expr {abs($value)}]] found worst}
+    }
+    return $found
+}
+
 # An input converts in range when its analog code lies above 0 and below 1023. A code of 0 is
 # a comparator already high at the release, and from 1023 on the logic's code saturates.
 # The INL of each such input is its analog code less the line through the lowest and highest
@@ -66,8 +97,8 @@ proc ::transfer::ideal {name} {
 # code reaches 1023, found between the two inputs around it, or past the highest input from
 # the line through the two highest when none reaches it.
 #
-# Measure a dict of analog codes by input name. Returns the printed figures and inl, a dict
-# of the INL by the names that convert in range.
+# Measure a dict of analog codes by input name. Returns the printed figures, inl, a dict of the
+# INL by the names that convert in range, and peak, the name where it is largest.
 proc ::transfer::measure {codes} {
     variable full_scale
     variable least_in_range
@@ -97,14 +128,9 @@ proc ::transfer::measure {codes} {
     }
     set low [lindex $range 0]
     set high [lindex $range end]
-    set slope [expr {([dict get $codes $high] - [dict get $codes $low]) / ([volts $high] - [volts $low])}]
-    lassign {{} -1.0 0.0 0.0} inl worst peak peak_v
-    foreach name $range {
-        set line [expr {[dict get $codes $low] + $slope * ([volts $name] - [volts $low])}]
-        set error [expr {$name in [list $low $high] ? 0.0 : [dict get $codes $name] - $line}]
-        dict set inl $name $error
-        if {abs($error) > $worst} {lassign [list [expr {abs($error)}] $error [volts $name]] worst peak peak_v}
-    }
+    set inl [endpoint_errors $codes $range]
+    set peak_name [largest $inl]
+    set peak [dict get $inl $peak_name]
 
     # Saturation
     set extrapolated 1
@@ -119,10 +145,71 @@ proc ::transfer::measure {codes} {
     set saturation [expr {[volts $below] + ($full_scale - $code_below) \
         / ([dict get $codes $above] - $code_below) * ([volts $above] - [volts $below])}]
 
-    return [dict create inl_lsb $worst inl_peak_lsb $peak inl_peak_v $peak_v \
+    return [dict create inl_lsb [expr {abs($peak)}] inl_peak_lsb $peak inl_peak_v [volts $peak_name] \
         inputs_in_range [llength $range] lowest_in_range_v [volts $low] \
         highest_in_range_v [volts $high] saturation_v $saturation \
-        saturation_extrapolated $extrapolated inl $inl]
+        saturation_extrapolated $extrapolated inl $inl peak $peak_name]
+}
+
+# Each analog code is the ramp's crossing of its input in clocks plus the comparator's delay
+# after it. The crossing part of the INL is the INL of the crossing codes alone, and the delay
+# part that of the delays in clocks alone, each against its own end-point line over the inputs
+# in range, so the two parts add up to the converter's INL at every input.
+#
+# Takes the analog codes, measure's result, and the crossing codes and the delays in ns, dicts
+# by name that hold at least the inputs in range. Returns the parts' figures and the delay's.
+proc ::transfer::parts {codes result crossings delays} {
+    variable clock_ns
+    variable sum_tolerance
+    set range [dict keys [dict get $result inl]]
+
+    # Code, crossing and delay agree
+    set clocks {}
+    foreach name $range {
+        set sum [expr {[dict get $crossings $name] + [dict get $delays $name] / $clock_ns}]
+        if {abs($sum - [dict get $codes $name]) > $sum_tolerance} {
+            Fail garbled [format "crossing %.6g plus delay %.6g ns is no analog code %.6g at %.3f V (garbled)" \
+                [dict get $crossings $name] [dict get $delays $name] [dict get $codes $name] [volts $name]]
+        }
+        dict set clocks $name [expr {[dict get $delays $name] / $clock_ns}]
+    }
+
+    # Parts of the INL
+    set crossing_inl [endpoint_errors $crossings $range]
+    set delay_inl [endpoint_errors $clocks $range]
+    set peak [dict get $result peak]
+
+    # Delay over the range
+    set in_range [lmap name $range {dict get $delays $name}]
+    set longest [tcl::mathfunc::max {*}$in_range]
+    set shortest [tcl::mathfunc::min {*}$in_range]
+
+    dict create crossing_inl_lsb [expr {abs([dict get $crossing_inl [largest $crossing_inl]])}] \
+        delay_inl_lsb [expr {abs([dict get $delay_inl [largest $delay_inl]])}] \
+        crossing_at_peak_lsb [dict get $crossing_inl $peak] delay_at_peak_lsb [dict get $delay_inl $peak] \
+        delay_max_ns $longest delay_spread_ns [expr {$longest - $shortest}]
+}
+
+# vin's current into the pin over the inputs in range, from dicts by name in nA: the average
+# before each crossing and the largest excursion through each trip. Returns each of largest
+# magnitude, with its sign.
+proc ::transfer::currents {result before through} {
+    set range [dict keys [dict get $result inl]]
+    set before [dict filter $before script {name value} {expr {$name in $range}}]
+    set through [dict filter $through script {name value} {expr {$name in $range}}]
+    dict create input_current_before_na [dict get $before [largest $before]] \
+        input_current_through_na [dict get $through [largest $through]]
+}
+
+# Everything that the bench's log gives, a dict as from measure with the figures of parts and
+# currents added.
+proc ::transfer::analyse {file} {
+    set codes [read_codes $file analog_code]
+    set result [measure $codes]
+    set range [dict keys [dict get $result inl]]
+    dict merge $result \
+        [parts $codes $result [read_codes $file crossing_code $range] [read_codes $file delay_ns $range]] \
+        [currents $result [read_codes $file current_before_na $range] [read_codes $file current_through_na $range]]
 }
 
 # The table of one corner: each input with its analog, ideal and model codes and its INL.
@@ -175,11 +262,10 @@ proc ::transfer::main {argv} {
     if {![llength $files] && $folder eq ""} {Fail usage "no FILE given and SIGNOFF_DIR is not set; $usage"}
     set file [expr {[llength $files] ? [lindex $files 0] : [file join $folder run.log]}]
 
-    set codes [read_codes $file analog_code]
-    set result [measure $codes]
+    set result [analyse $file]
     set text [format_figures $result]
     if {$model ne ""} {
-        set text [table $codes [read_codes $model code] $result]\n$text
+        set text [table [read_codes $file analog_code] [read_codes $model code] $result]\n$text
         if {$corner ne ""} {set text "Transfer at $corner\n$text"}
     }
     return $text

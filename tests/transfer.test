@@ -21,6 +21,13 @@ proc ::transfer_test::figures {file} {
     }
 }
 
+# Named figures of a case file from the whole analysis, rounded to six decimals
+proc ::transfer_test::named {file names} {
+    variable cases
+    set result [::transfer::analyse [file join $cases $file]]
+    lmap name $names {format %.6f [dict get $result $name]}
+}
+
 # The error code and message of a failing measurement
 proc ::transfer_test::failure {script} {
     if {![catch {uplevel 1 $script} message options]} {return "no error"}
@@ -80,6 +87,41 @@ test transfer-too-few {fewer than three inputs in range fail} -body {
     }
 } -result {{TRANSFER range} {1 inputs convert in range, need 3}}
 
+test transfer-split {crossing and delay parts peak apart and add up to the INL at its peak} -body {
+    ::transfer_test::named transfer_split.txt {crossing_inl_lsb delay_inl_lsb crossing_at_peak_lsb
+        delay_at_peak_lsb inl_peak_lsb inl_peak_v}
+} -result {0.300000 0.250000 0.300000 -0.080508 0.219492 0.200000}
+
+test transfer-split-crossing {a bow in the crossings alone leaves the delay part at 0} -body {
+    ::transfer_test::named transfer_bow_down.txt {crossing_inl_lsb delay_inl_lsb crossing_at_peak_lsb delay_at_peak_lsb}
+} -result {0.400000 0.000000 -0.400000 0.000000}
+
+test transfer-delay {the delay's largest value and spread count the inputs in range alone} -body {
+    ::transfer_test::named transfer_split.txt {delay_max_ns delay_spread_ns}
+} -result {200.000000 25.000000}
+
+test transfer-currents {vin's current of largest magnitude in range, before and through the trip, with its sign} -body {
+    ::transfer_test::named transfer_currents.txt {input_current_before_na input_current_through_na}
+} -result {-1.600000 4.200000}
+
+test transfer-delay-missing {a delay that the run never printed fails} -body {
+    ::transfer_test::failure {
+        ::transfer::analyse [file join $::transfer_test::cases transfer_delay_missing.txt]
+    }
+} -match glob -result {{TRANSFER missing} {*transfer_delay_missing.txt prints no delay_ns_0300}}
+
+test transfer-current-garbled {a current printed as -inf fails} -body {
+    ::transfer_test::failure {
+        ::transfer::analyse [file join $::transfer_test::cases transfer_current_garbled.txt]
+    }
+} -match glob -result {{TRANSFER garbled} {*prints current_through_na_0250 as "-inf" (garbled)}}
+
+test transfer-crossing-garbled {a crossing and delay that do not add up to their code fail} -body {
+    ::transfer_test::failure {
+        ::transfer::analyse [file join $::transfer_test::cases transfer_crossing_garbled.txt]
+    }
+} -result {{TRANSFER garbled} {crossing 289 plus delay 200 ns is no analog code 290.5 at 0.200 V (garbled)}}
+
 test transfer-ideal {the ideal codes count one LSB a code from 0.1 V and stop at 1023} -body {
     lmap name $::transfer::names {::transfer::ideal $name}
 } -result {0 12 64 128 256 384 512 640 768 896 1023}
@@ -103,8 +145,8 @@ test transfer-command {the command prints the corner, the table and the figures}
         -model [file join $::transfer_test::cases transfer_model.txt] \
         [file join $::transfer_test::cases transfer_straight.txt]]
     set lines [split $text \n]
-    list [lindex $lines 0] [llength $lines] [lindex $lines end-1]
-} -result {{Transfer at tt} 21 {saturation_v = 0.45434}}
+    list [lindex $lines 0] [llength $lines] [lsearch -inline $lines saturation_v*] [lindex $lines end]
+} -result {{Transfer at tt} 29 {saturation_v = 0.45434} {input_current_through_na = -3.5}}
 
 test transfer-command-fails {the command exits 1 with one line on a garbled log} -body {
     list [catch {exec tclsh $::transfer_test::script \
