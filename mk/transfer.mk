@@ -1,4 +1,4 @@
-# Converter transfer from the comparator's trip times from 0.1 to 0.5 V, outside CI
+# Converter transfer from the comparator's trip times, 0.1 to 0.5 V, beside the model's codes
 
 # The model's parameters come from the model bench's folder of a run, as for `make linearity`.
 MODEL_RUN ?= build/signoff/sialia_ramp/spec
@@ -14,9 +14,9 @@ transfer: build/transfer/transfer.txt
 	@cat $<
 
 # The three corners in one signoff run, two at a time, each in its own folder of the run
-build/transfer/runs.txt: benches/transfer.sp benches/transfer.toml meas/transfer.tcl | all layout
+build/transfer/runs.txt: benches/transfer.sp signoff/sialia_ramp.toml meas/transfer.tcl | all layout
 	@mkdir -p $(@D)
-	signoff sim benches/transfer.toml transfer -j 2 --out $(TRANSFER_RUN) \
+	signoff sim signoff/sialia_ramp.toml transfer -j 2 --out $(TRANSFER_RUN) \
 	  --corner $(subst $(empty) $(empty),$(comma),$(TRANSFER_CORNERS)) > $@.part
 	mv $@.part $@
 
