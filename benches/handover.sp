@@ -91,18 +91,23 @@ foreach gate_current 1 0
   let delay = (t_trip - t_cross) * 1e9
   set delay_$gate_current = $&delay
 
-  * Gate current at rest
+  * vin's current at rest and before the crossing
   * With the ramp held in reset every node is still, so vin's current is the gate current
-  * alone. Once the ramp moves, the pair's capacitance adds a displacement current of about
-  * 1 nA, which the switch leaves as it is.
+  * alone. Once the ramp moves, the pair's capacitance adds a displacement current, which the
+  * switch leaves as it is.
   let resting = 1
+  let t_window = t_cross - 1u
+  let crossing_current = 1
   meas tran resting avg i(vpin) from=1u to=3u > /dev/null
-  if resting > 0.5
-    echo Error: vin's current with the ramp in reset could not be read
+  meas tran crossing_current avg i(vpin) from=$&t_window to=$&t_cross > /dev/null
+  if resting > 0.5 or crossing_current > 0.5
+    echo Error: vin's current in the tripping run could not be read
     quit 1
   end
   let resting_pa = resting * 1e12
+  let crossing_current_na = crossing_current * 1e9
   set resting_$gate_current = $&resting_pa
+  set crossing_current_$gate_current = $&crossing_current_na
 
   * Quiet run, input above the range
   alterparam vin=0.55
@@ -163,6 +168,8 @@ echo handover_without_tunnelling_lsb = $shift_0
 echo tunnelling_lsb = $&tunnelling
 echo resting_input_current_pa = $resting_1
 echo resting_input_current_without_tunnelling_pa = $resting_0
+echo crossing_input_current_na = $crossing_current_1
+echo crossing_input_current_without_tunnelling_na = $crossing_current_0
 .endc
 
 .end
