@@ -41,7 +41,8 @@ if $#pmos_models = 0
 end
 
 * One pair of runs with the gate current and one without
-* reset reloads the circuit and its models, so the switch is set again before each run.
+* altermod sets SWIGATE, PSP 103's switch of every gate current, to 0. reset reloads the circuit
+* and its models, so the switch is set again before each run.
 foreach gate_current 1 0
 
   * Tripping run
@@ -101,7 +102,7 @@ foreach gate_current 1 0
   meas tran resting avg i(vpin) from=1u to=3u > /dev/null
   meas tran crossing_current avg i(vpin) from=$&t_window to=$&t_cross > /dev/null
   if resting > 0.5 or crossing_current > 0.5
-    echo Error: vin's current in the tripping run could not be read
+    echo Error: the current of vin could not be read in the tripping run
     quit 1
   end
   let resting_pa = resting * 1e12
@@ -155,7 +156,7 @@ end
 let resting_on = $resting_1
 let resting_off = $resting_0
 if abs(resting_off) > 0.1 * abs(resting_on)
-  echo Error: vin's resting current is $resting_0 pA without the gate current against $resting_1 pA with it
+  echo Error: the resting current of vin is $resting_0 pA without the gate current against $resting_1 pA with it
   quit 1
 end
 let tunnelling = $shift_1 - $shift_0

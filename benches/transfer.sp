@@ -88,7 +88,7 @@ foreach name 0100 0105 0125 0150 0200 0250 0300 0350 0400 0450 0500
     meas tran low min i(vpin) from=$&crossing to=$&window_end > /dev/null
     meas tran high max i(vpin) from=$&crossing to=$&window_end > /dev/null
     if before gt 0.5 or low gt 0.5 or high lt -0.5
-      echo Error: vin's current could not be read in the run for analog_code_$name
+      echo Error: the current of vin could not be read in the run for analog_code_$name
       quit 1
     end
     let current_before_na_$name = before * 1e9
