@@ -44,7 +44,7 @@ test: all layout
 
 # Each bench alone at the typical corner
 CORE_BENCHES := rst_coupling
-BENCHES := rout rout_formula node_rout ramp_inl mirror comparator_delay comparator_offset \
+BENCHES := rout rout_formula node_rout ramp_inl mirror comparator_delay comparator_offset noise \
   handover startup conversion power model logic_bench logic_reset flow buffer_loop buffer_offset \
   logic_bench_cp logic_reset_cp flow_cp startup_cp cp_ramp cp_spread cp_equal
 
