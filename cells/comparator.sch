@@ -47,48 +47,48 @@ C {lab_pin.sym} 380 -250 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -220 0 1 {name=l11 lab=o1}
 C {lab_pin.sym} 420 -250 0 1 {name=l12 lab=tail}
 T {equal to M1} 430 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M3a l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M3a l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l13 lab=x1}
 C {lab_pin.sym} -20 -20 0 0 {name=l14 lab=x1}
 C {lab_pin.sym} 20 10 0 1 {name=l15 lab=s3a}
 C {lab_pin.sym} 20 -20 0 1 {name=l16 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M3b l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M3b l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l17 lab=s3a}
 C {lab_pin.sym} -20 80 0 0 {name=l18 lab=x1}
 C {lab_pin.sym} 20 110 0 1 {name=l19 lab=s3b}
 C {lab_pin.sym} 20 80 0 1 {name=l20 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M3c l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M3c l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l21 lab=s3b}
 C {lab_pin.sym} -20 180 0 0 {name=l22 lab=x1}
 C {lab_pin.sym} 20 210 0 1 {name=l23 lab=s3c}
 C {lab_pin.sym} 20 180 0 1 {name=l24 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M3d l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M3d l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l25 lab=s3c}
 C {lab_pin.sym} -20 280 0 0 {name=l26 lab=x1}
 C {lab_pin.sym} 20 310 0 1 {name=l27 lab=vssa}
 C {lab_pin.sym} 20 280 0 1 {name=l28 lab=vssa}
-T {mirror diode, four 10/2.5 in series, each in two
-fingers of 5 um, so 10/10 and 100 um2 a side. W/L
+T {mirror diode, four 10/2.5 in series, 10/10 and
+100 um2 a side. W/L
 of 1 holds Vgs near 0.19 V at ff_hot, where the
 short pair needs it. The area keeps the mirror's
 share of the offset sigma at 0.30 mV, since its
 gm is more than half the pair's.} 30 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -20 0 0 {name=M4a l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -20 0 0 {name=M4a l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -50 0 1 {name=l29 lab=o1}
 C {lab_pin.sym} 380 -20 0 0 {name=l30 lab=x1}
 C {lab_pin.sym} 420 10 0 1 {name=l31 lab=s4a}
 C {lab_pin.sym} 420 -20 0 1 {name=l32 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=M4b l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=M4b l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 50 0 1 {name=l33 lab=s4a}
 C {lab_pin.sym} 380 80 0 0 {name=l34 lab=x1}
 C {lab_pin.sym} 420 110 0 1 {name=l35 lab=s4b}
 C {lab_pin.sym} 420 80 0 1 {name=l36 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M4c l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M4c l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 150 0 1 {name=l37 lab=s4b}
 C {lab_pin.sym} 380 180 0 0 {name=l38 lab=x1}
 C {lab_pin.sym} 420 210 0 1 {name=l39 lab=s4c}
 C {lab_pin.sym} 420 180 0 1 {name=l40 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M4d l=2.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M4d l=2.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 250 0 1 {name=l41 lab=s4c}
 C {lab_pin.sym} 380 280 0 0 {name=l42 lab=x1}
 C {lab_pin.sym} 420 310 0 1 {name=l43 lab=vssa}
@@ -121,17 +121,19 @@ at ff_hot, so the first stage's gain and lag stay
 put over the input range. It is a plain device
 rather than a resistor, because it has to carry
 no current at the trip and has no other job.} 830 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M5 l=5u w=2.24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M5 l=5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -50 0 1 {name=l61 lab=o2}
 C {lab_pin.sym} 1180 -20 0 0 {name=l62 lab=o1}
 C {lab_pin.sym} 1220 10 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 1220 -20 0 1 {name=l64 lab=vssa}
-T {two fingers of 1.12/5, near half the mirror's
-W/L in fingers of the mirror's kind, so that
-where o1 meets x1 it sinks the quarter of the
-tail that M6 carries, within 0.25 mV of input
-at every corner. 11 um2 of gate keeps o1's lag
-short and M5's share of the offset small.} 1230 10 0 0 0.2 0.2 {}
+T {two fingers of 1.5/5, W/L of 0.6 against the
+mirror's 1, so that where o1 meets x1 it sinks
+the quarter of the tail that M6 carries. The
+mirror's stack of four carries less than one
+device of its W/L, which the extra fifth makes
+up. W is set for no offset at tt, and the offset
+then stays within 0.5 mV at every corner. 15 um2
+of gate keeps o1's lag short.} 1230 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=M6 l=2u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1180 -250 0 0 {name=l66 lab=vbp_comp}
