@@ -8,12 +8,13 @@ T {Two-stage open-loop comparator. The PMOS pair M1 and M2 works into the mirror
 the bridge MBa to MBd joins the mirror's two nodes x1 and o1. M5 is the second stage with the
 current source M6 as its load, and M7 and M8 invert o2 onto out. out rises when inp rises above
 inn. The tail and M6 are units of the 1/2 bias diode on vbp_comp.} -300 -800 0 0 0.25 0.25 {}
-T {The bridge sets the first stage's output conductance, so the gain from inn to o1 (about 8 at tt)
+T {The bridge sets the first stage's output conductance, so the gain from inn to o1 (about 10 at tt)
 no longer rests on the pair's gds, which falls twelve times from 0.1 to 0.5 V at ff_hot. Where o1
-meets x1 the bridge carries no current, so it adds no offset. On a 3.9 mV/us ramp the delay is
-about 130 ns at tt on the schematic and moves by less than 3 ns from 0.105 to 0.5 V at any corner.
-Offset sigma at tt from the kit's mismatch figures is 0.55 mV from the pair, 0.30 mV from the
-mirror and 0.17 mV from M5 and M6 against the tail, the last referred through the first stage.} -300 -700 0 0 0.25 0.25 {}
+meets x1 the bridge carries no current, so it adds no offset. With the offset set apart, the delay
+on a 3.9 mV/us ramp is about 195 ns at tt on the schematic and moves by less than 6 ns from 0.105
+to 0.5 V at every corner. Offset sigma at tt from the kit's mismatch figures is 0.55 mV from the
+pair, 0.30 mV from the mirror and 0.11 mV from M5 and M6 against the tail, the last referred
+through the first stage.} -300 -700 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -560 0 1 {name=p1 lab=vdda}
 C {iopin.sym} -300 -530 0 1 {name=p2 lab=vssa}
 C {ipin.sym} -300 -480 0 0 {name=p3 lab=vbp_comp}
@@ -94,46 +95,48 @@ C {lab_pin.sym} 380 280 0 0 {name=l42 lab=x1}
 C {lab_pin.sym} 420 310 0 1 {name=l43 lab=vssa}
 C {lab_pin.sym} 420 280 0 1 {name=l44 lab=vssa}
 T {equal to M3a to M3d} 430 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -20 0 0 {name=MBa l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -20 0 0 {name=MBa l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -50 0 1 {name=l45 lab=x1}
 C {lab_pin.sym} 780 -20 0 0 {name=l46 lab=vdda}
 C {lab_pin.sym} 820 10 0 1 {name=l47 lab=b1}
 C {lab_pin.sym} 820 -20 0 1 {name=l48 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=MBb l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=MBb l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 50 0 1 {name=l49 lab=b1}
 C {lab_pin.sym} 780 80 0 0 {name=l50 lab=vdda}
 C {lab_pin.sym} 820 110 0 1 {name=l51 lab=b2}
 C {lab_pin.sym} 820 80 0 1 {name=l52 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 180 0 0 {name=MBc l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 180 0 0 {name=MBc l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 150 0 1 {name=l53 lab=b2}
 C {lab_pin.sym} 780 180 0 0 {name=l54 lab=vdda}
 C {lab_pin.sym} 820 210 0 1 {name=l55 lab=b3}
 C {lab_pin.sym} 820 180 0 1 {name=l56 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MBd l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MBd l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 250 0 1 {name=l57 lab=b3}
 C {lab_pin.sym} 780 280 0 0 {name=l58 lab=vdda}
 C {lab_pin.sym} 820 310 0 1 {name=l59 lab=o1}
 C {lab_pin.sym} 820 280 0 1 {name=l60 lab=vssa}
-T {bridge, four 0.15/8 in series with their gates
+T {bridge, four 0.15/10 in series with their gates
 on vdda, in triode. It is the load that sets o1's
 conductance, several times the pair's gds at 0.1 V
 at ff_hot, so the first stage's gain and lag stay
-put over the input range. It is a plain device
-rather than a resistor, because it has to carry
-no current at the trip and has no other job.} 830 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M5 l=5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+put over the input range. With M5's gate it also
+sets o1's band, and so the comparator's share of
+the noise estimate. A plain device rather than a
+resistor, since it carries no current at the trip.} 830 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M5 l=7u w=3.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -50 0 1 {name=l61 lab=o2}
 C {lab_pin.sym} 1180 -20 0 0 {name=l62 lab=o1}
 C {lab_pin.sym} 1220 10 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 1220 -20 0 1 {name=l64 lab=vssa}
-T {two fingers of 1.5/5, W/L of 0.6 against the
-mirror's 1, so that where o1 meets x1 it sinks
-the quarter of the tail that M6 carries. The
-mirror's stack of four carries less than one
-device of its W/L, which the extra fifth makes
-up. W is set for no offset at tt, and the offset
-then stays within 0.5 mV at every corner. 15 um2
-of gate keeps o1's lag short.} 1230 10 0 0 0.2 0.2 {}
+T {two fingers of 1.825/7, W/L of 0.52 against
+the mirror's 1, so that where o1 meets x1 it
+sinks the quarter of the tail that M6 carries.
+W is set for an offset within 0.1 mV of zero at
+tt, and it then stays within 0.3 mV at every
+corner. Its 26 um2 of gate and the bridge put
+o1's pole where the comparator's part of the
+noise estimate stays under 100 uV at ff_hot,
+at about 60 ns more delay than half the area.} 1230 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=M6 l=2u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1180 -250 0 0 {name=l66 lab=vbp_comp}

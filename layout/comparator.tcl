@@ -20,8 +20,8 @@ start_cell comparator comparator_pair comparator_mirror comparator_m5 comparator
 set plain {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 unit_cell comparator_pair pmos 4 1 nf 2 {*}$plain
 unit_cell comparator_mirror nmos 10 2.5 {*}$plain
-unit_cell comparator_m5 nmos 1.5 5 nf 2 {*}$plain
-unit_cell comparator_bridge nmos 0.15 8 {*}$plain
+unit_cell comparator_m5 nmos 1.825 7 nf 2 {*}$plain
+unit_cell comparator_bridge nmos 0.15 10 {*}$plain
 unit_cell comparator_bias_unit pmos 1 2 {*}$plain
 
 set width 54.0
@@ -99,9 +99,9 @@ rect nwell 5.4 [expr {$pair_y - 2.5}] 52.4 [expr {$tap_top + 0.35}]
 rect metal2 5.85 [expr {$tail_y - 0.15}] 51.95 [expr {$tail_y + 0.15}]
 
 # Drain and gate tracks
-# o1 spans the B stubs and runs left to its Metal3 riser, and x1 runs right to its drop into
-# the mirror, past the end of o1.
-rect metal2 15.8 [expr {$o1_y - 0.15}] 39.55 [expr {$o1_y + 0.15}]
+# o1 spans the B stubs, where its Metal3 riser from M5 and the bridge lands, and x1 runs right
+# to its drop into the mirror, past the end of o1.
+rect metal2 18.25 [expr {$o1_y - 0.15}] 39.55 [expr {$o1_y + 0.15}]
 rect metal3 18.25 [expr {$inn_y - 0.2}] $width [expr {$inn_y + 0.2}]
 rect metal3 14.05 [expr {$inp_y - 0.2}] 50.2 [expr {$inp_y + 0.2}]
 
@@ -180,51 +180,67 @@ rect ptapc 15.7 [expr {$local_rail_y - 0.2}] 53.0 [expr {$local_rail_y + 0.2}]
 rect metal1 14.9 0.5 15.2 $local_rail_y
 
 # Bridge
-# MBa to MBd end to end under the local rail, each source pad joined on Metal1 to the next
-# drain pad. x1 leaves the right end on Metal2 for the x1 drop, o1 the left end on Metal3.
-set bridge_y 6.9
-set bridge_x {20.77 29.97 39.17 48.37}
-foreach x $bridge_x i {a b c d} {
-    place_cell comparator_bridge mb$i $x $bridge_y
+# MBa to MBc run right to left in the upper row and MBd runs back under MBc, each source pad
+# joined on Metal1 to the next drain pad. x1 leaves MBa's end on Metal2 for the x1 drop, and
+# o1 leaves MBd's end on the Metal3 riser that also takes M5's gate.
+set bridge_pitch 11.2
+set bridge_upper_y 7.0
+set bridge_lower_y 5.75
+set bridge_x {47.27 36.07 24.87}
+set bridge_last_x 24.87
+foreach x $bridge_x i {a b c} {
+    place_cell comparator_bridge mb$i $x $bridge_upper_y
+}
+place_cell comparator_bridge mbd $bridge_last_x $bridge_lower_y
+proc pad_bar {x1 x2 y} {
+    rect metal1 $x1 [expr {$y - 0.18}] $x2 [expr {$y - 0.02}]
 }
 foreach x [lrange $bridge_x 0 end-1] next [lrange $bridge_x 1 end] {
-    rect metal1 [expr {$x + 4.09}] [expr {$bridge_y - 0.18}] [expr {$next - 4.09}] [expr {$bridge_y - 0.02}]
+    pad_bar [expr {$next + 5.09}] [expr {$x - 5.09}] $bridge_upper_y
 }
-set bridge_left [expr {[lindex $bridge_x 0] - 4.35}]
-set bridge_right [expr {[lindex $bridge_x end] + 4.35}]
-set o1_riser_x 16.0
+
+# MBc down to MBd round the left ends, clear of MBd's gate contact
+set jog_x 19.0
+pad_bar $jog_x [expr {$bridge_last_x - 5.09}] $bridge_upper_y
+pad_bar $jog_x [expr {$bridge_last_x - 5.09}] $bridge_lower_y
+rect metal1 $jog_x [expr {$bridge_lower_y - 0.18}] [expr {$jog_x + 0.26}] [expr {$bridge_upper_y - 0.02}]
+
+# Ends
+set o1_riser_x 30.75
 set x1_riser_x 53.0
-rect metal1 [expr {$o1_riser_x - 0.15}] [expr {$bridge_y - 0.18}] $bridge_left [expr {$bridge_y - 0.02}]
-via12 $o1_riser_x [expr {$bridge_y - 0.1}]
-rect metal1 $bridge_right [expr {$bridge_y - 0.18}] [expr {$x1_riser_x + 0.15}] [expr {$bridge_y - 0.02}]
-via1 $x1_riser_x [expr {$bridge_y - 0.1}]
-rect metal2 [expr {$x1_riser_x - 0.15}] [expr {$bridge_y - 0.25}] [expr {$x1_riser_x + 0.15}] 22.7
+pad_bar [expr {$bridge_last_x + 5.09}] [expr {$o1_riser_x + 0.15}] $bridge_lower_y
+via12 $o1_riser_x [expr {$bridge_lower_y - 0.1}]
+pad_bar [expr {[lindex $bridge_x 0] + 5.09}] [expr {$x1_riser_x + 0.15}] $bridge_upper_y
+via1 $x1_riser_x [expr {$bridge_upper_y - 0.1}]
+rect metal2 [expr {$x1_riser_x - 0.15}] [expr {$bridge_upper_y - 0.25}] [expr {$x1_riser_x + 0.15}] 22.7
 rect metal2 [expr {$x1_drop - 0.15}] 22.4 [expr {$x1_riser_x + 0.15}] 22.7
 
 # Bridge gates to vdda on a Metal2 line from the left edge's riser
 set vdda_line_y 8.9
 foreach x $bridge_x {
-    via1 $x [expr {$bridge_y + 0.205}]
-    rect metal2 [expr {$x - 0.15}] [expr {$bridge_y + 0.055}] [expr {$x + 0.15}] $vdda_line_y
+    via1 $x [expr {$bridge_upper_y + 0.205}]
+    rect metal2 [expr {$x - 0.15}] [expr {$bridge_upper_y + 0.055}] [expr {$x + 0.15}] $vdda_line_y
 }
+via1 $bridge_last_x [expr {$bridge_lower_y + 0.205}]
+rect metal2 [expr {$bridge_last_x - 0.15}] [expr {$bridge_lower_y + 0.055}] [expr {$bridge_last_x + 0.15}] $vdda_line_y
 via1 1.6 $vdda_line_y
-rect metal2 1.45 [expr {$vdda_line_y - 0.15}] [expr {[lindex $bridge_x end] + 0.15}] [expr {$vdda_line_y + 0.15}]
+rect metal2 1.45 [expr {$vdda_line_y - 0.15}] [expr {[lindex $bridge_x 0] + 0.15}] [expr {$vdda_line_y + 0.15}]
 
 # Second stage
-# M5 lies under the bridge, with its gate bars joined and led left to the o1 riser. M8 sits
+# M5 lies under the bridge, with its gate bars joined and led up to the o1 riser. M8 sits
 # above the load well of M6 and M7.
-set m5_x 22.5
-set m5_y 3.0
+set m5_x 24.5
+set m5_y 2.9
 place_cell comparator_m5 m5 $m5_x $m5_y
-foreach x [list [expr {$m5_x - 5.38}] [expr {$m5_x + 5.38}]] {
-    rect metal1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$m5_y - 0.7}]
+foreach x [list [expr {$m5_x - 7.38}] [expr {$m5_x + 7.38}]] {
+    rect metal1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$m5_y - 0.85}]
 }
 via1 $m5_x $m5_y
 rect metal2 [expr {$m5_x - 0.15}] [expr {$m5_y - 0.15}] [expr {$m5_x + 0.15}] 5.35
-rect metal1 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 0.795}] [expr {$m5_x + 5.17}] [expr {$m5_y + 0.955}]
-rect metal1 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 0.795}] [expr {$o1_riser_x + 0.15}] [expr {$m5_y + 1.6}]
-via12 $o1_riser_x [expr {$m5_y + 1.45}]
-rect metal3 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 1.3}] [expr {$o1_riser_x + 0.15}] [expr {$o1_y + 0.15}]
+rect metal1 [expr {$m5_x - 7.17}] [expr {$m5_y + 0.96}] [expr {$m5_x + 7.17}] [expr {$m5_y + 1.12}]
+rect metal1 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 0.96}] [expr {$o1_riser_x + 0.15}] [expr {$m5_y + 1.75}]
+via12 $o1_riser_x [expr {$m5_y + 1.6}]
+rect metal3 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 1.45}] [expr {$o1_riser_x + 0.15}] [expr {$o1_y + 0.15}]
 via2 $o1_riser_x $o1_y
 
 set stage_y 7.6
