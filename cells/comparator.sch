@@ -11,7 +11,7 @@ inn. The tail and M6 are units of the 1/2 bias diode on vbp_comp.} -300 -800 0 0
 T {The bridge sets the first stage's output conductance, so the gain from inn to o1 (about 10 at tt)
 no longer rests on the pair's gds, which falls twelve times from 0.1 to 0.5 V at ff_hot. Where o1
 meets x1 the bridge carries no current, so it adds no offset. With the offset set apart, the delay
-on a 3.9 mV/us ramp is about 195 ns at tt on the schematic and moves by less than 6 ns from 0.105
+on a 3.9 mV/us ramp is about 205 ns at tt on the schematic and moves by less than 6 ns from 0.105
 to 0.5 V at every corner. Offset sigma at tt from the kit's mismatch figures is 0.55 mV from the
 pair, 0.30 mV from the mirror and 0.11 mV from M5 and M6 against the tail, the last referred
 through the first stage.} -300 -700 0 0 0.25 0.25 {}
@@ -21,14 +21,17 @@ C {ipin.sym} -300 -480 0 0 {name=p3 lab=vbp_comp}
 C {ipin.sym} -300 -450 0 0 {name=p4 lab=inp}
 C {ipin.sym} -300 -420 0 0 {name=p5 lab=inn}
 C {opin.sym} -220 -390 0 0 {name=p6 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT l=2u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT l=2u w=1u ng=1 m=11 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp_comp}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdda}
-T {tail, 12 units of the bias diode, 1.5 uA at tt.
-With both inputs at 0.5 V at ss_cold it sits
-100 mV above its Vdsat.} 30 -390 0 0 0.2 0.2 {}
+T {tail, 11 units of the bias diode, 1.37 uA at tt,
+one fewer than the mirror-loaded comparator had,
+so that the supply current averaged over a
+conversion stays below its 1.50 uA. With both
+inputs at 0.5 V at ss_cold it sits 100 mV above
+its Vdsat.} 30 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=inp}
@@ -123,26 +126,27 @@ put over the input range. With M5's gate it also
 sets o1's band, and so the comparator's share of
 the noise estimate. A plain device rather than a
 resistor, since it carries no current at the trip.} 830 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M5 l=7u w=3.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -20 0 0 {name=M5 l=7u w=3.96u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -50 0 1 {name=l61 lab=o2}
 C {lab_pin.sym} 1180 -20 0 0 {name=l62 lab=o1}
 C {lab_pin.sym} 1220 10 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 1220 -20 0 1 {name=l64 lab=vssa}
-T {two fingers of 1.825/7, W/L of 0.52 against
+T {two fingers of 1.98/7, W/L of 0.57 against
 the mirror's 1, so that where o1 meets x1 it
-sinks the quarter of the tail that M6 carries.
-W is set for an offset within 0.1 mV of zero at
-tt, and it then stays within 0.3 mV at every
-corner. Its 26 um2 of gate and the bridge put
-o1's pole where the comparator's part of the
-noise estimate stays under 100 uV at ff_hot,
-at about 60 ns more delay than half the area.} 1230 10 0 0 0.2 0.2 {}
+sinks M6's 3 of the tail's 11 units. W puts
+the offset near -0.1 mV at tt and between -0.35
+and +0.03 mV over the corners, which keeps the
+delay at ff_hot clear of 300 ns. Its 28 um2 of
+gate and the bridge put o1's pole where the
+comparator's part of the noise estimate stays
+under 100 uV at ff_hot, at about 60 ns more
+delay than half the area.} 1230 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=M6 l=2u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1180 -250 0 0 {name=l66 lab=vbp_comp}
 C {lab_pin.sym} 1220 -220 0 1 {name=l67 lab=o2}
 C {lab_pin.sym} 1220 -250 0 1 {name=l68 lab=vdda}
-T {second-stage load, 3 units, a quarter of the tail} 1230 -240 0 0 0.2 0.2 {}
+T {second-stage load, 3 units} 1230 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -250 0 0 {name=M7 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -280 0 1 {name=l69 lab=vdda}
 C {lab_pin.sym} 1580 -250 0 0 {name=l70 lab=o2}

@@ -95,10 +95,10 @@ starts begin with the supply at 0.
 Comparator
 ----------
 
-The comparator is a PMOS pair in weak inversion on a tail of 12 units of the vbp_comp diode
-(1.49 uA at tt), an NMOS mirror load, an NMOS second stage on a 3-unit PMOS load, and an
-inverter with its threshold near 0.4 V. It has no trim and no auto-zero, so its offset is
-the converter's untrimmed offset, and it is sized for matching.
+The comparator is a PMOS pair in weak inversion on a tail of 11 units of the vbp_comp diode
+(1.37 uA at tt), an NMOS mirror load with a bridge across it, an NMOS second stage on a
+3-unit PMOS load, and an inverter with its threshold near 0.4 V. It has no trim and no
+auto-zero, so its offset is the converter's untrimmed offset, and it is sized for matching.
 
 .. list-table::
    :header-rows: 1
@@ -107,19 +107,27 @@ the converter's untrimmed offset, and it is sized for matching.
      - Size
      - Why
    * - M1, M2
-     - 16/2, four fingers, 32 um2 each
-     - matching, with the gate charge that the ramp sees kept within ramp_inl
+     - 32/1, eight fingers, 32 um2 each
+     - matching, with a quarter of the channel charge that a 16/2 pair of the same area
+       hands over to the ramp at the trip
    * - M3, M4
-     - four 5/2.5 devices in series each, separate instances
-     - 50 um2 of matching at a W/L of 0.5, so the mirror's Vgs leaves the pair saturated
-       down to 0.1 V at ss_cold
+     - four 10/2.5 devices in series each, separate instances
+     - 100 um2 of matching at a W/L of 1, whose Vgs leaves the short pair saturated at
+       0.1 V at ff_hot
+   * - MBa to MBd
+     - four 0.15/10 in series, gates on vdda
+     - the first stage's load, a triode path between x1 and o1
    * - M5
-     - 0.7/2.5
-     - the mirror's channel length, so that it sinks the load current at the first
-       stage's balance over the corners
+     - 3.96/7, two fingers
+     - 0.57 of the mirror's W/L, so that it sinks M6's current where o1 meets x1 over the
+       corners, and a gate that sets o1's band with the bridge
    * - M6
      - 3 units of the bias diode
      - second-stage load
+   * - MT
+     - 11 units of the bias diode
+     - one unit fewer than before, so that the comparator draws less on average than the
+       mirror-loaded one did
    * - M7, M8
      - 0.15/2 and 0.5/0.13
      - inverter threshold near M5's drain at the trip
@@ -128,103 +136,191 @@ the converter's untrimmed offset, and it is sized for matching.
      - holds the bias against the second stage's kick, which made the comparator oscillate
        with its inputs 0.2 mV apart
 
-The plan's long loads in strong inversion (about 8 um2 at a quarter of the pair's gm) need a
-Vgs of 0.41 to 0.45 V at 0.6 uA, which pushed the pair out of saturation at the bottom of
-the input range. The loads are therefore in moderate inversion and buy their matching with
-area instead. The series stacks keep M5's channel length equal to the mirror's at a small
-gate area. On the schematic, C1, the first stage's output node, was about 15.6 fF (M5's gate
-9.7 fF, junctions 4.6 fF and a 1 fF wire estimate), and the mirror pole sat at 7.8 MHz, from
-the operating point and an .ac run at tt. The drawn cell puts 4.9 fF of wire on o1 (1.3 fF
-of it to x1 and 0.8 fF to inn, read from adc_core's extraction), so C1 is nearer 19.5 fF,
-and the delay at tt grew by about 20 ns over the schematic's. On a 3.9 mV/us ramp the first
-stage still follows the input, with a gain near 28 above its 0.38 MHz pole, so the delay is
-the first stage's lag plus the systematic offset rather than the integrator time of the
-plan's budget.
+The first stage used to work into its mirror alone, so its gain rested on the output
+conductance of M2 and M4 at o1. At 0.1 V and ff_hot the pair sat 10 mV above saturation and
+M2's gds was twelve times its value at 0.5 V, so the delay followed the input level. The
+bridge now sets o1's conductance. It is 1.0 MOhm at tt, 0.97 MOhm at ff_hot and 1.34 MOhm at
+ss_cold, against M2's gds of 25 to 250 nS over the input range at ff_hot, and the gain from
+inn to o1 is 10, 8.3 and 13 at tt, ff_hot and ss_cold (noise bench). Where o1 meets x1 the
+bridge carries no current, so its own value and mismatch add no offset. The gain is taken
+after it, in M5 and M6, which still run only from the trip on. Before the trip M1 carries
+the tail and M4 holds o1 down against the bridge, so M5 is off and the second stage draws
+nothing.
 
-The comparator_offset bench finds the static trip point of inp against inn at 0.3 V by a
-.dc sweep in 10 uV steps, for each of 30 seeded mismatch samples at tt, with comp loaded by
-the kit buffer that it drives. The delay stays with comparator_delay.
+The shorter pair needs a lower mirror Vgs. With the mirror at a W/L of 1 the pair keeps 20,
+60 and 84 mV above its Vdsat with both inputs at 0.1 V at ff_hot, tt and ss_cold, and the
+tail keeps 101 mV with both at 0.5 V at ss_cold (operating points of the schematic
+comparator at balance, on ramp_core's bias, a .op run outside CI). The pair's lower Vsg is
+what gives the tail its margin, where the 16/2 pair left it 60 mV.
 
-The pair's gate charge is not free on a 25.6 pF ramp at this size. While the ramp passes
-the input, the tail current hands over from M1 to M2 and M1's channel charge comes off the
-ramp, which makes every code trip late. ramp_inl holds the comparator's input at 0.55 V, so
-the start of that hand-over falls at the top of its window, and its figure includes it. A
-64 um2 pair raised ramp_inl to 0.59 LSB at ff_hot, which is why the pair is 32 um2.
+M5's W/L sets where o1 must sit for the second stage to trip. With a first stage of finite
+gain, any mismatch of M5 to the mirror between corners shows as an input offset divided by
+that gain, so M5 takes a long channel like the mirror's stack at about half its W/L. Its
+width puts the offset near -0.1 mV at tt on the schematic, between -0.35 and +0.03 mV over
+the corners, which keeps the delay at ff_hot, where the comparator is slowest, clear of
+300 ns. The offset sigma at tt,
+from the kit's mismatch coefficients and the operating points, is 0.55 mV from the pair,
+0.30 mV from the mirror and 0.11 mV from M5 and M6 against the tail, referred through the
+first stage. The comparator_offset bench finds the static trip point of inp against inn at
+0.3 V by a .dc sweep in 10 uV steps, for each of 30 seeded mismatch samples at tt, with comp
+loaded by the kit buffer that it drives, and gives a sigma of 0.80 mV on the extraction.
+
+M5's gate and the bridge set o1's pole, and the noise estimate integrates the first stage's
+noise up to it (Noise estimate). A first cut with a bridge of four 0.15/8 and M5 at 3/5 was
+faster by about 45 ns, but it put 110 uV of comparator noise into the estimate at tt and
+pushed its sum past 0.5 LSB at tt and ff_hot (doc/failures.rst). The drawn bridge and M5
+hold the comparator's part under 100 uV at every corner.
+
+The pair's gate charge still costs the ramp something. While the ramp passes the input, the
+tail current hands over from M1 to M2 and M1's channel charge comes off the ramp, which makes
+every code trip late. ramp_inl holds the comparator's input at 0.55 V, so the start of that
+hand-over falls at the top of its window, and its figure includes it. A 64 um2 pair raised
+ramp_inl to 0.59 LSB at ff_hot, which is why the pair stays at 32 um2, and at 1 um the
+channel charge is a quarter of what the 16/2 pair carried.
 
 The handover bench measures that charge on its own. It runs adc_core's ramp twice, once with
 the input at 0.175 V (code 192, where the offset budget is written) so that the comparator
 trips, and once with the input at 0.55 V so that it never does, and prints how far the
-tripping run's ramp has fallen behind the quiet one's once the hand-over is over, in LSB of
-that corner's slope. The pair runs in weak inversion, so its tail starts to move over well
-below the input (about 75 mV below it at tt), and the ramp falls behind gradually rather
-than in one step at the trip. The shift is 0.44, 0.42 and 0.45 LSB at tt, ss_cold and ff_hot
-(adc_core's extraction), which our own row handover_shift holds at 0.5 LSB. It is the
-measured line of the offset budget (datasheet, Untrimmed gain and offset).
+tripping run's ramp has fallen behind the quiet one's 3 us after the trip, in LSB of that
+corner's slope. A second pair of runs does the same with the gate current of every PMOS
+switched off (SWIGATE of the kit's PSP models set to 0 with altermod, model by model,
+since the kit gives each instance its own model copy), and the difference is the tunnelling
+part. The pair's gate leakage is 0.4 to 1.3 pA at rest, and the 0.7 nA that flows out of
+vin while the ramp passes it is the displacement current of the pair's gate capacitance,
+not tunnelling. The tunnelling part is therefore small, below 0.01 LSB at every corner.
 
 Converter transfer
 ------------------
 
 ramp_inl holds the comparator's input at 0.55 V, outside the range, so it misses two things
 that move the trip with the input level. The pair's hand-over charge comes off the ramp over
-the stretch before each crossing, and the comparator's delay changes with the input's level.
-`make transfer` shows the converter's own linearity with both in. benches/transfer.sp
-converts 0.100, 0.105 and 0.125 V and 0.15 to 0.5 V in 50 mV steps on adc_core's extraction,
-one transient for each input, and takes the comparator's trip after the release in clocks as
-an analog code, before the logic rounds it. It splits each code into the ramp's own crossing
-of the input and the comparator's delay after it. meas/transfer.tcl takes the INL of every
-analog code above 0 and below 1023 against the line through the lowest and highest of them,
-and finds the input at which the analog code reaches 1023. The model's codes at the same
-inputs come from the model bench's parameters of each corner.
+the stretch before each crossing, and the comparator's delay may change with the input's
+level. The transfer bench shows the converter's own linearity with both in.
+benches/transfer.sp converts 0.100, 0.105 and 0.125 V and 0.15 to 0.5 V in 50 mV steps on
+adc_core's extraction, one transient for each input, and takes the comparator's trip after
+the release in clocks as an analog code, before the logic rounds it. It splits each code
+into the ramp's own crossing of the input and the comparator's delay after it, and reads
+the current into adc_core's vin pin through a 0 V source. meas/transfer.tcl takes the INL of
+every analog code above 0 and below 1023 against the line through the lowest and highest of
+them, the same INL of the crossing codes alone and of the delays alone, the delay's largest
+value and spread over those inputs, and vin's current before and through the trip. The
+bench runs in CI at every corner with our own rows converter_inl (at most 0.5 LSB, with
+0.25 LSB as the design goal) and comparator_delay_max (at most 300 ns). `make transfer`
+prints the model's codes at the same inputs beside the transistors', from the model bench's
+parameters of each corner.
 
-The table comes from `make transfer`, with MODEL_RUN set to the spec folder of the CI run
-that the datasheet's results come from. The lowest input in range is 0.105 V at every
-corner.
+The table comes from CI's run. The lowest input in range is 0.105 V at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Worst INL
+     - INL
      - From the ramp's crossing
      - From the delay
-     - Delay, 0.105 to 0.5 V
+     - Delay, 0.105 V to the top
      - Code saturates at
    * - tt
-     - +0.43 LSB at 0.2 V
-     - +0.33 LSB
-     - +0.10 LSB
-     - 216 to 259 ns
+     - 0.199 LSB at 0.2 V
+     - 0.193 LSB
+     - 0.008 LSB
+     - 204 to 227 ns
      - 0.497 V
    * - ss_cold
-     - +0.35 LSB at 0.2 V
-     - +0.30 LSB
-     - +0.05 LSB
-     - 266 to 304 ns
+     - 0.179 LSB at 0.2 V
+     - 0.176 LSB
+     - 0.011 LSB
+     - 185 to 213 ns
      - 0.461 V
    * - ff_hot
-     - +0.67 LSB at 0.2 V
-     - +0.35 LSB
-     - +0.32 LSB
-     - 146 to 212 ns
-     - 0.541 V, extrapolated
+     - 0.234 LSB at 0.2 V
+     - 0.198 LSB
+     - 0.036 LSB
+     - 227 to 251 ns
+     - 0.540 V, extrapolated
 
-The converter's INL is 0.67 LSB at ff_hot, above 0.5 LSB, although the ramp's own INL row is
-met there. It is a bow against a line that starts at 0.105 V, just above the release level,
-and both parts of it come from that low end. The ramp reaches 0.105 V 11 to 14 clocks after
-the release, before the pair's hand-over charge has built up on it, so that crossing comes
-early against the later ones. The comparator's delay is also shortest there and grows by
-48 ns up to 0.2 V at ff_hot, against 21 ns at tt and 14 ns at ss_cold. Above 0.2 V the
-crossing's lag stays about the same and the delay grows slowly, so the INL falls back to 0
-at the top. Against a line from 0.125 V the same codes give 0.30, 0.25 and 0.43 LSB at tt,
-ss_cold and ff_hot. The single converter has no way to keep the charge off the ramp short of
-a smaller pair, which would cost offset. The column-parallel mode puts a buffer between the
-ramp and its comparators, which takes the hand-over charge off the ramp node.
+Before the rework the same bench gave 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot,
+with crossing parts of 0.33, 0.30 and 0.35 LSB and delay parts of 0.10, 0.05 and 0.32 LSB,
+and the delay reached 300.4 ns at 0.45 V at ss_cold. The bridge took the delay part down to
+0.04 LSB or less. At ff_hot the delay used to grow by 48 ns from 0.105 to 0.2 V, and it now
+grows by 9 ns there.
 
-The delay passes 300 ns above 0.45 V at ss_cold (304 ns at 0.5 V). The delay rows hold
-0.125 and 0.175 V, where the offset budget is written, and above them the extra delay is a
-gain error that this table's INL already counts. The model takes one td at each corner, so
-its codes miss both effects, and they lie within 2 codes of the transistors' analog codes
-in the run's tables.
+The crossing part is a start effect. The ramp reaches 0.105 V 11 to 14 clocks after the
+release, before the pair's hand-over charge has built up on it, so that crossing comes early
+against the later ones, and the bow peaks at 0.2 V. The 1 um pair carries a quarter of the
+16/2 pair's channel charge, which took the crossing part from 0.30 to 0.35 LSB down to 0.18
+to 0.20 LSB. What is left is mostly M1's depletion and overlap charge, which scales with the
+gate area that the offset needs. Gate tunnelling adds less than 0.01 LSB (handover bench).
+
+The delay still spreads by 22 to 28 ns over the range, against a design goal of 10 ns. The
+tail's current falls as its Vsd shrinks with the input level, so the trip point drifts by
+about 0.1 mV from 0.105 to 0.5 V (comparator alone on an ideal ramp, a scratch run on the
+schematic). That drift is almost a straight line in the input, which the end-point line
+removes, so it costs the INL less than 0.04 LSB. A longer tail would shrink it, at the cost
+of the headroom that the tail keeps at 0.5 V at ss_cold.
+
+The model takes one td at each corner and no hand-over, so its codes miss both effects. A
+delay table over the input and a crossing lag from block runs come with the mode's model.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+converter's noise is an estimate from .noise, over 1 Hz (a one-second record) to 100 MHz.
+benches/noise.sp adds three parts in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - How
+   * - ramp
+     - the ramp source's output current noise with the ramp node held at the crossing's
+       level, read through a CCVS on a 0 V source, integrated on the node's capacitance over
+       the time T from the release to the crossing with the weight (sin(pi f T) / (pi f))^2
+   * - comparator
+     - the noise at o1 with the comparator held at its trip point by a loop that is open for
+       .noise, integrated and divided by the DC gain from inp to o1
+   * - kT/C
+     - of the reset, from the node's capacitance at the corner's temperature
+
+The capacitance comes from an .ac point at 1 kHz on the held node (the array at the corner
+plus the core's junctions and wiring), the ramp current from the operating point, and T from
+both. Mid-scale is the crossing of 0.3 V, and full scale the last crossing that a conversion
+sees, of 0.5 V or of code 1023, whichever comes first. The comparator sits on its own copy of
+the level, because held on the ramp node its huge gain turns the 9 aF from inp to out into a
+negative capacitance in .ac. Our own row converter_noise holds the full-scale sum within 0.5
+LSB rms at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp, mid / full
+     - Comparator
+     - kT/C
+     - Sum, mid / full
+   * - tt
+     - 91.9 / 163.7 uV
+     - 81.9 uV
+     - 12.7 uV
+     - 0.317 / 0.470 LSB
+   * - ss_cold
+     - 92.3 / 152.9 uV
+     - 68.4 uV
+     - 11.6 uV
+     - 0.296 / 0.430 LSB
+   * - ff_hot
+     - 92.0 / 162.3 uV
+     - 95.3 uV
+     - 14.3 uV
+     - 0.342 / 0.483 LSB
+
+The ramp's part is almost all the mirror's flicker noise (4.1 pA/rtHz at 10 Hz against 0.25
+pA/rtHz white at tt). The comparator's input noise is 51 to 63 nV/rtHz white with a 1/f corner
+near 12 kHz. Before the rework its part was 62, 57 and 72 uV, since its o1 integrated over a
+narrower band, and the sum was 0.45, 0.42 and 0.46 LSB. A larger mirror in ramp_core would
+halve the ramp's part with four times its gate area, and that is the next lever.
 
 Start-up of the reference side
 ------------------------------
@@ -340,9 +436,9 @@ from its edge into vg, d_ref, d_ramp or ramp moves about 0.12 LSB onto the ramp.
 rst_coupling bench of the core's configuration reads that coupling from the extraction
 with meas/rst_coupling.tcl.
 
-layout/comparator.tcl draws the comparator as a cell of 54.0 by 49.4 um (2,668 um2). The pair
-sits over its mirror, the second stage to the left, and the tail and the bias capacitor CB
-on top.
+layout/comparator.tcl draws the comparator as a cell of 54.0 by 64.1 um (3,461 um2). The pair
+sits over its mirror, the bridge and the second stage below the mirror, and the tail and the
+bias capacitor CB on top.
 
 .. list-table::
    :header-rows: 1
@@ -350,19 +446,24 @@ on top.
    * - Devices
      - Matching and placement
    * - M1, M2
-     - two-finger cells in the order A B B A (A for M1, B for M2) with a dummy finger at each
-       end, in one orientation and one n-well on tail, tied at both ends. Each cell's
-       middle strip is the drain that its fingers share, and drain and gate stubs of equal
-       length cross both tracks, so only their vias differ
+     - eight two-finger cells in the order A B B A A B B A (A for M1, B for M2) between two
+       dummy cells, in one orientation and one n-well on tail, tied at both ends and along a
+       strip above the gates, so that no part of the pair lies more than 20 um from a tie.
+       Each cell's middle strip is the drain that its fingers share, and drain and gate
+       stubs of equal length cross both tracks, so only their vias differ
    * - M3a to M3d, M4a to M4d
      - one row under the pair in the same pattern between two dummies (dummy 3a 4a 4b 3b
        3c 4c 4d 3d dummy), neighbours in a stack bridged on Metal1, the rest on two Metal2
-       tracks under the row
+       tracks under the row, and a vssa rail with its own substrate tie under the tracks
+   * - MBa to MBd
+     - end to end, MBa to MBc in one row and MBd back under MBc, each source pad joined to
+       the next drain pad on Metal1. x1 leaves MBa on Metal2 and o1 leaves MBd on the Metal3
+       riser that also takes M5's gate
    * - M5 to M8
-     - M5 and M8 beside the mirror under the o1 track, M6 and M7 in their own n-well below
-       them, so o1 and o2 stay a few um long
+     - M5 under the bridge, M8 and M6 and M7 at the left, M6 and M7 in their own n-well
    * - MT
-     - twelve units of the 1/2 bias diode in rows of four over their own vdda rails
+     - eleven units of the 1/2 bias diode in rows of four, four and three over their own
+       vdda rails
    * - CB
      - one 28 um cap_cmim beside the tail, top plate on vbp_comp, bottom plate on vdda
 
@@ -415,7 +516,8 @@ signoff/adc_core.toml, of kind analog as well, lists all seven cells with their 
 holds the specification's ramp_inl row on adc_core's extraction at every corner. In
 signoff/sialia_ramp.toml ramp_core, the comparator and adc_core have their layout keys, so
 every bench that places them (rout, node_rout, ramp_inl, comparator_delay,
-comparator_offset, handover, startup, conversion, power and the model's block runs)
+comparator_offset, handover, transfer, noise, startup, conversion, power and the model's
+block runs)
 simulates the extraction, and each run's netlist header says so. Only the kit's buffers at
 the logic interface stay schematics. The planted fault cascode_well_on_vdda joins M2's n-well
 to the mirror's, which LVS must refuse.
@@ -672,8 +774,14 @@ Each fault is a patch that signoff applies to a copy of the project.
      - the comparator's tail MT left at one unit in place of 12, in the schematic (the
        multiplier that a placed device starts with) and in the layout script alike, so LVS
        still matches
-     - comparator_delay_0125 on the extraction, whose delay reaches 1.38 us at tt. The
-       model's td comes from the same deck
+     - comparator_delay_0125 on the extraction. The comparator no longer trips within the
+       run, which the deck reads as the 4.4 us left after the crossing at tt. The model's
+       td comes from the same deck
+   * - bridge_gates_on_vssa
+     - the gates of the comparator's bridge tied to vssa in place of vdda, in the schematic
+       and in the layout script's gate line alike, so LVS still matches
+     - comparator_delay_max on the transfer bench, whose delay reaches 572, 622 and 474 ns
+       at tt, ss_cold and ff_hot with the bridge off
    * - nominal_capacitance
      - the model's time constant written with the nominal 25.6 pF in place of its
        CAPACITANCE parameter

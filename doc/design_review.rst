@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification
 and the plan, a second time later by reading, and the landed design once more with runs of
 it (the S rows). The column-parallel mode changed the architecture, so its plan had a review
-of its own (R17 to R21). Each row is a failing case that was shown,
+of its own (R17 to R21), and so did the rework of the comparator for the converter's own
+linearity (R22 to R27). Each row is a failing case that was shown,
 the fix that went into the plan or the design, and the run that covers it. Each result says
 whether it comes from the schematic or the extracted core.
 
@@ -209,16 +210,18 @@ whether it comes from the schematic or the extracted core.
      - `make transfer` converts 0.1 to 0.5 V at each corner on transistors, takes the trip
        after release in clocks as an analog code, and gives its INL and the input at which
        the code saturates.
-     - `make transfer`, outside CI.
-     - 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot (adc_core's extraction), above
-       0.5 LSB at ff_hot. The design notes say what sets it (Converter transfer).
+     - transfer at every corner in CI, our own rows converter_inl and
+       comparator_delay_max (R22).
+     - 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot before the comparator's rework,
+       and 0.199, 0.179 and 0.234 LSB after it (adc_core's extraction).
    * - S4
      - medium
      - The pair's hand-over charge was an estimate of about 0.4 LSB in the offset table.
      - The handover bench runs adc_core's ramp with the comparator tripping at 0.175 V and
        with it never tripping, and prints the shift between them.
      - handover at every corner, our own row handover_shift at 0.5 LSB.
-     - 0.442, 0.418 and 0.453 LSB at tt, ss_cold and ff_hot (adc_core's extraction).
+     - 0.442, 0.418 and 0.453 LSB at tt, ss_cold and ff_hot before the comparator's rework,
+       and 0.338, 0.309 and 0.372 LSB after it (adc_core's extraction).
    * - S5
      - medium
      - vg, bias_gen, vb2 and M2r's drain close a loop, yet the plan said that no start-up
@@ -289,3 +292,67 @@ whether it comes from the schematic or the extracted core.
      - cp_ramp at every corner, our own row cp_crosstalk at 0.25 LSB.
      - The bus differs by at most 0.183, 0.148 and 0.202 LSB at tt, ss_cold and ff_hot, and
        its INL with seven comparators tripping is 0.296, 0.238 and 0.365 LSB (as R17).
+   * - R22
+     - high
+     - The first stage's gain rested on the pair's gds, which falls twelve times from 0.1 to
+       0.5 V at ff_hot, so the delay followed the input level and made 0.32 LSB of the
+       converter's 0.67 LSB there. Raising the pair's margin alone could not fix it, and at
+       ss_cold the margin was not there to take.
+     - A bridge of four 0.15/10 NMOS in triode joins the mirror's two nodes and sets o1's
+       conductance (1.0 MOhm at tt), and the gain is taken after it in M5. The pair is
+       32/1 and the mirror 10/10, so the pair keeps 20 mV above its Vdsat at 0.1 V at
+       ff_hot and the tail 101 mV at 0.5 V at ss_cold.
+     - transfer at every corner, our own rows converter_inl at 0.5 LSB (goal 0.25 LSB) and
+       comparator_delay_max at 300 ns, with the delay's spread and the crossing and delay
+       parts printed. The fault bridge_gates_on_vssa.
+     - INL 0.199, 0.179 and 0.234 LSB at tt, ss_cold and ff_hot, delay parts 0.008, 0.011
+       and 0.036 LSB, largest delay 227, 213 and 251 ns, spread 22, 28 and 24 ns against
+       the 10 ns goal (adc_core's extraction).
+   * - R23
+     - high
+     - A model delay that is a straight line in vin adds nothing to the model's INL, since
+       the end-point line removes it.
+     - The model gains a delay table over the input and a crossing lag, from block runs,
+       with a row that holds its INL within 0.1 LSB of the transistors'. It comes with the
+       mode's model.
+     - Not built yet. `make transfer` prints the model's codes beside the transistors'.
+     - The model keeps one td a corner and no hand-over.
+   * - R24
+     - medium
+     - A shorter pair of the same area loses Vsg and would sit in triode at 0.1 V at
+       ff_hot, and the pair's tunnelling was thought to leave about 0.12 LSB of the bow.
+     - The tunnelling part was measured apart first, with the gate current of every PMOS
+       switched off in a second pair of handover runs. The pair went to 32/1 only with
+       the bridge and a mirror of W/L 1 under it.
+     - handover at every corner, with tunnelling_lsb printed beside handover_shift.
+     - Tunnelling part below 0.01 LSB at every corner. The 0.7 nA out of vin at the
+       crossing is the pair's displacement current, and its gate leakage is about 1 pA.
+       The crossing part of the INL fell from 0.30 to 0.35 LSB to 0.18 to 0.20 LSB.
+   * - R25
+     - not shown
+     - The transfer deck was estimated at 20 to 50 minutes a corner.
+     - None needed.
+     - CI's wall time.
+     - The deck runs in about 40 s of CPU a corner.
+   * - R26
+     - medium
+     - A gain stage that runs all the time would add about 0.45 uW a column and fail the
+       mode's 2.5 uW a column.
+     - The second stage keeps its one-sided copy, which stays off until the trip, and the
+       bridge draws no supply current. The offset row and the mode's power were checked
+       with the chosen topology before it was drawn.
+     - comparator_offset at tt, power at tt, cp_spread's power per column at tt.
+     - Offset within -2.67 to +2.12 mV at 3 sigma (comparator extracted). Power and
+       power per column as in the README's results.
+   * - R27
+     - high
+     - The converter had no noise figure, and a reworked comparator with a wider first
+       stage could raise it unseen.
+     - A noise bench adds the ramp's current noise integrated on the capacitor, the
+       comparator's noise at o1 referred to its input, and kT/C, each from 1 Hz to
+       100 MHz, and a row holds the full-scale sum. The bridge and M5 are sized so that
+       the comparator's part stays under 100 uV.
+     - noise at every corner, our own row converter_noise at 0.5 LSB rms.
+     - 0.470, 0.430 and 0.483 LSB rms at full scale at tt, ss_cold and ff_hot, 0.317, 0.296
+       and 0.342 LSB at mid-scale (adc_core's extraction). A first cut of the rework read
+       0.506 and 0.528 LSB at tt and ff_hot.

@@ -404,3 +404,48 @@ takes each entry as the path of a record, so CI's run stopped the row with an er
 such file exists, although the run still ended SIGNOFF OPEN on the pending row. Each attempt
 now has its record in signoff/attempts, and a `signoff run` of the row alone reads them and
 notes the row as out of reach.
+
+Diode-loaded first stage too slow and too dear
+----------------------------------------------
+
+Our first rework moved M4's gates to o1, so that each side of the pair worked into its own
+diode, and took the gain after it in a second stage that compares copies of both diode
+currents. On the schematic, with an ideal ramp into the comparator alone (a scratch run), the
+delay stopped following the input level, but it was 305 to 361 ns over the corners, because
+o1 then carries 100 um2 of gate in its diode, a cross-coupled share and the copy, and the copy of x1's current
+ran before the trip at 0.5 uA more supply current. The offset sigma rose to 0.92 mV. The bridge across the
+unchanged mirror does the diode's job without putting gate area on o1 or running a copy.
+
+Second stage's trip point moving with the corner
+------------------------------------------------
+
+With the bridge in place and M5 kept at 0.7/2.5, the first stage's gain of about 8 divides
+any mismatch between M5 and the mirror's stack by only that much, and the offset ran from
+-0.17 mV at ff_hot to +2.10 mV at ss_cold in the same scratch run, about 540 ns of delay at
+ss_cold. M5 now has a long channel like the mirror's stack at about half its W/L, and its
+width is set for no offset at tt, after which the offset stays within 0.3 mV at every corner.
+
+Short pair in triode at ff_hot
+------------------------------
+
+The 32/1 pair over the old 5/10 mirror sat below its Vdsat at 0.1 V at ff_hot, and the delay
+part of the converter's INL came back to 0.18 LSB there (transfer at ff_hot, on the
+schematic). The mirror went to a W/L of 1 in 10 um devices, whose lower Vgs leaves the pair
+20 mV above its Vdsat.
+
+Noise estimate over its row
+---------------------------
+
+The first drawn cut had a bridge of four 0.15/8 and M5 at 3/5, and the noise bench read 0.506
+and 0.528 LSB rms at tt and ff_hot on its extraction, against our own row of 0.5 LSB. The
+faster first stage integrates its noise up to a higher pole at o1, and the comparator's part
+rose from 62 to 110 uV at tt. Four 0.15/10 and M5 at 3.65/7 lower that pole, and the part is
+82 and 95 uV at tt and ff_hot, at about 45 ns more delay.
+
+Tail fault with no figure
+-------------------------
+
+With the tail at one unit the reworked comparator no longer trips within the delay bench's
+run, and the deck stopped with an error, which signoff does not count as a catch. The deck
+now reads comp's peak after the crossing first, and a comparator that never rises reads as
+the rest of the run after the crossing, a figure that fails the 300 ns row.

@@ -20,7 +20,7 @@ start_cell comparator comparator_pair comparator_mirror comparator_m5 comparator
 set plain {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 unit_cell comparator_pair pmos 4 1 nf 2 {*}$plain
 unit_cell comparator_mirror nmos 10 2.5 {*}$plain
-unit_cell comparator_m5 nmos 1.825 7 nf 2 {*}$plain
+unit_cell comparator_m5 nmos 1.98 7 nf 2 {*}$plain
 unit_cell comparator_bridge nmos 0.15 10 {*}$plain
 unit_cell comparator_bias_unit pmos 1 2 {*}$plain
 
@@ -237,8 +237,8 @@ foreach x [list [expr {$m5_x - 7.38}] [expr {$m5_x + 7.38}]] {
 }
 via1 $m5_x $m5_y
 rect metal2 [expr {$m5_x - 0.15}] [expr {$m5_y - 0.15}] [expr {$m5_x + 0.15}] 5.35
-rect metal1 [expr {$m5_x - 7.17}] [expr {$m5_y + 0.96}] [expr {$m5_x + 7.17}] [expr {$m5_y + 1.12}]
-rect metal1 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 0.96}] [expr {$o1_riser_x + 0.15}] [expr {$m5_y + 1.75}]
+rect metal1 [expr {$m5_x - 7.17}] [expr {$m5_y + 1.035}] [expr {$m5_x + 7.17}] [expr {$m5_y + 1.195}]
+rect metal1 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 1.035}] [expr {$o1_riser_x + 0.15}] [expr {$m5_y + 1.75}]
 via12 $o1_riser_x [expr {$m5_y + 1.6}]
 rect metal3 [expr {$o1_riser_x - 0.15}] [expr {$m5_y + 1.45}] [expr {$o1_riser_x + 0.15}] [expr {$o1_y + 0.15}]
 via2 $o1_riser_x $o1_y
@@ -301,7 +301,7 @@ rect metal3 $out_left 0 $out_right [expr {$stage_y + 0.05}]
 # Tail source
 # tail_units units of the 1/2 bias diode in rows of four over their own vdda rails, drains on
 # a Metal2 bus in each row, gates on a Metal1 bus that vbp_comp reaches at the right end.
-set tail_units 12
+set tail_units 11
 set tail_x0 36.0
 set riser_x 33.1
 set tail_y0 35.0
