@@ -780,7 +780,7 @@ Each fault is a patch that signoff applies to a copy of the project.
    * - bridge_gates_on_vssa
      - the gates of the comparator's bridge tied to vssa in place of vdda, in the schematic
        and in the layout script's gate line alike, so LVS still matches
-     - comparator_delay_max on the transfer bench, whose delay reaches 572, 622 and 474 ns
+     - comparator_delay_max on the transfer bench, whose delay reaches 607, 663 and 498 ns
        at tt, ss_cold and ff_hot with the bridge off
    * - nominal_capacitance
      - the model's time constant written with the nominal 25.6 pF in place of its
