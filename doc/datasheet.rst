@@ -130,7 +130,7 @@ every run.
      - ramp_core extracted
    * - ramp INL over 0.1 to 0.5 V, reset switch included
      - at most 0.5 LSB
-     - 0.206 LSB at ff_hot
+     - 0.129 LSB at ff_hot
      - ramp_inl
      - adc_core extracted
    * - ramp current against the reference, 30 mismatch samples
@@ -145,7 +145,7 @@ every run.
      - adc_core extracted, kit cells as schematics, ramp_ctrl in Icarus
    * - code for 0.175 V
      - 184 to 200 at tt
-     - 195
+     - 194
      - conversion
      - as above
    * - smaller of the two code steps, 0.125 to 0.15 and 0.15 to 0.175 V
@@ -155,17 +155,17 @@ every run.
      - as above
    * - difference of the two code steps
      - at most 2 LSB
-     - 1 LSB at tt and ss_cold
+     - 0 LSB at every corner
      - conversion
      - as above
    * - analog supply power, reference included, over a conversion of 0.3 V
      - at most 4 uW at tt
-     - 2.43 uW
+     - 2.30 uW
      - power
      - as above
    * - largest code difference of the model to the transistors, 0.125, 0.15 and 0.175 V
      - at most 2 LSB
-     - 1 LSB at tt and ss_cold
+     - 1 LSB at tt and ff_hot
      - model
      - model against the conversion as above
    * - failed checks of the logic bench
@@ -217,22 +217,37 @@ We hold some figures to rows of our own as well.
      - as above
    * - comparator delay on the 3.9 mV/us ramp at 0.125 and 0.175 V
      - at most 300 ns
-     - 277 ns at ss_cold
+     - 242 ns at ff_hot
      - comparator_delay
      - adc_core extracted
    * - comparator offset, 30 mismatch samples
      - within 3.125 mV at 3 sigma
-     - -2.54 to +2.19 mV at tt
+     - -1.80 to +1.20 mV at tt
      - comparator_offset
      - comparator extracted, its bias leaves as schematics
    * - ramp left behind by the pair's hand-over at 0.175 V
      - at most 0.5 LSB
-     - 0.453 LSB at ff_hot
+     - 0.366 LSB at ff_hot
      - handover
+     - adc_core extracted
+   * - converter INL from 0.105 V to the top of the range, end-point line, from trip times
+     - at most 0.5 LSB
+     - 0.225 LSB at ff_hot
+     - transfer
+     - adc_core extracted
+   * - comparator delay, largest over the transfer's inputs in range
+     - at most 300 ns
+     - 259 ns at ff_hot
+     - transfer
+     - adc_core extracted
+   * - converter noise at full scale, an estimate from .noise over 1 Hz to 100 MHz
+     - at most 0.5 LSB rms
+     - 0.486 LSB rms at ff_hot
+     - noise
      - adc_core extracted
    * - power-up time, until the ramp current is within 0.1 % and vb2 within 1 mV
      - at most 10 us
-     - 6.19 us at ss_cold
+     - 5.77 us at ss_cold
      - startup
      - ramp_core and comparator extracted
    * - final ramp current, largest difference between a free start and starts with vg held
@@ -279,8 +294,8 @@ Area
      - 33,201 um2
      - drawn, `signoff run signoff/adc_core.toml`
    * - of it the comparator
-     - 2,668 um2
-     - drawn, 54.0 by 49.4 um, in a corner of ramp_core's box that was empty
+     - 3,461 um2
+     - drawn, 54.0 by 64.1 um, in a corner of ramp_core's box that was empty
    * - ramp_ctrl
      - about 7,800 um2
      - estimate from the flow bench (`make flow`), 3,088 um2 of 194 cells in the
@@ -347,68 +362,145 @@ them comes the comparator's offset from mismatch.
      - Hand-over
      - Systematic offset
    * - tt
-     - 0.163 mV, -0.42 LSB
-     - 228 ns, +2.28 LSB
-     - +0.44 LSB
-     - +2.30 LSB
+     - 0.159 mV, -0.41 LSB
+     - 205 ns, +2.05 LSB
+     - +0.33 LSB
+     - +1.97 LSB
    * - ss_cold
-     - 0.199 mV, -0.56 LSB
-     - 273 ns, +2.73 LSB
-     - +0.42 LSB
-     - +2.59 LSB
+     - 0.195 mV, -0.55 LSB
+     - 178 ns, +1.78 LSB
+     - +0.30 LSB
+     - +1.53 LSB
    * - ff_hot
-     - 0.152 mV, -0.35 LSB
-     - 179 ns, +1.79 LSB
-     - +0.45 LSB
-     - +1.89 LSB
+     - 0.162 mV, -0.38 LSB
+     - 240 ns, +2.40 LSB
+     - +0.37 LSB
+     - +2.39 LSB
 
 td is the mean of the comparator_delay bench's delays at 0.125 and 0.175 V, as the model
 takes it, and the release level and LSB come from the ramp_inl runs. The comparator's offset
-at 3 sigma, -2.54 to +2.19 mV at tt, moves the codes by -6.5 to +5.6 LSB, and the model's
-conversions agree (`make offset_sweep`, with 2.5 mV either way, gives 59 to 72 for 0.125 V
-at tt where 66 is the model's code without offset). The untrimmed offset at tt is therefore
-about -4.2 to +7.9 LSB at 3 sigma.
+at 3 sigma, -1.80 to +1.20 mV at tt, moves the codes by -4.6 to +3.1 LSB. The untrimmed
+offset at tt is therefore about -2.7 to +5.1 LSB at 3 sigma.
 
 Converter linearity
 -------------------
 
 The converter's INL holds what ramp_inl leaves out, the pair's hand-over charge on the ramp
-and the comparator's delay as it changes with the input. `make transfer` converts eleven
+and any change of the comparator's delay with the input. The transfer bench converts eleven
 inputs from 0.1 to 0.5 V on adc_core's extraction at each corner and takes each trip in
 clocks after the release, before the logic rounds it. The INL is against the line through
 the lowest and highest inputs that convert in range, the lowest being 0.105 V at every
-corner, and the last column gives the input at which the analog code reaches 1023. The
-figures come from `make transfer`, with MODEL_RUN set to the spec folder of the CI run that
-the results above come from.
+corner, and it splits into the INL of the ramp's crossings alone and of the delays alone.
+The figures come from CI's run, whose rows hold the INL within 0.5 LSB and the largest delay
+within 300 ns at every corner. Our design goals are 0.25 LSB and a spread of the delay
+within 10 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Converter INL, 0.105 V to the top of the range
-     - The same from 0.125 V
+     - Converter INL
+     - From the crossing
+     - From the delay
+     - Largest delay
+     - Delay spread
      - Code 1023 from
    * - tt
-     - +0.43 LSB at 0.2 V
-     - +0.30 LSB
+     - 0.193 LSB at 0.2 V
+     - 0.186 LSB
+     - 0.009 LSB
+     - 225 ns
+     - 23 ns
      - 0.497 V
    * - ss_cold
-     - +0.35 LSB at 0.2 V
-     - +0.25 LSB
+     - 0.170 LSB at 0.2 V
+     - 0.170 LSB
+     - 0.014 LSB
+     - 203 ns
+     - 29 ns
      - 0.461 V
    * - ff_hot
-     - +0.67 LSB at 0.2 V
-     - +0.43 LSB
-     - 0.541 V, extrapolated from 0.45 and 0.5 V
+     - 0.225 LSB at 0.2 V
+     - 0.191 LSB
+     - 0.034 LSB
+     - 259 ns
+     - 25 ns
+     - 0.540 V, extrapolated from 0.45 and 0.5 V
 
-At ff_hot the converter's INL exceeds 0.5 LSB. The bow comes from the bottom of the range.
-The ramp crosses 0.105 V before the pair's hand-over charge has built up on it, and the
-comparator's delay is at its shortest there and grows by 48 ns up to 0.2 V, so the lowest
-code comes early against the rest (+0.35 LSB from the crossing and +0.32 LSB from the delay
-at 0.2 V). The design notes give the split at every corner (Converter transfer). The code
-saturates below 0.5 V at tt and ss_cold. At ss_cold the capacitor at its slow corner is 1.1
-times nominal, and at tt the ramp's step is 0.4 % below the ideal LSB and the comparator's
-delay adds about 2.3 codes.
+The INL is a bow that peaks at 0.2 V. The ramp crosses 0.105 V before the pair's hand-over
+charge has built up on it, so the lowest code comes early against the rest. The delay moves
+by 23 to 29 ns over the range, almost in a straight line with the input, which the
+end-point line takes out. The code saturates below 0.5 V at tt and ss_cold. At ss_cold the
+capacitor at its slow corner is 1.1 times nominal, and at tt the ramp's step is 0.4 % below
+the ideal LSB and the comparator's delay adds about 2 codes.
+
+vin draws a current into the pair's gates while the ramp passes it, the displacement
+current of their capacitance, since their gate leakage is only about 1 pA. The source's
+resistance turns it into an error at the trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vin's current before the trip
+     - Through the trip
+     - Source resistance for 0.25 LSB
+   * - tt
+     - -0.69 nA
+     - -0.74 nA
+     - 131 kOhm
+   * - ss_cold
+     - -0.71 nA
+     - -0.80 nA
+     - 111 kOhm
+   * - ff_hot
+     - -0.67 nA
+     - -0.75 nA
+     - 145 kOhm
+
+Both currents flow out of the pin. Before the trip is the mean over the microsecond before
+the crossing, and through the trip is the largest from the crossing to 1 us after the trip,
+each over the inputs in range. The last column is a quarter of that corner's LSB over the
+current through the trip, so a source up to about 110 kOhm keeps the error within 0.25 LSB
+at every corner. Most of that error is the same at every input and reads as offset. The
+benches drive vin through 10 kOhm.
+
+Noise
+~~~~~
+
+The converter's noise is an estimate from .noise, over 1 Hz (a one-second record) to
+100 MHz, since ngspice has no periodic noise analysis and its devices make no noise in
+transient. Three parts add in power: the ramp source's current noise integrated on the ramp
+capacitor up to the crossing, the comparator's noise at o1 referred to its input, and kT/C
+of the reset. Mid-scale is the crossing of 0.3 V, and full scale the last crossing that a
+conversion sees. Our own row holds the full-scale sum within 0.5 LSB rms at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp, mid / full
+     - Comparator
+     - kT/C
+     - Sum, mid / full
+   * - tt
+     - 91.9 / 163.7 uV
+     - 83.3 uV
+     - 12.7 uV
+     - 0.319 / 0.471 LSB rms
+   * - ss_cold
+     - 92.3 / 152.9 uV
+     - 69.5 uV
+     - 11.6 uV
+     - 0.297 / 0.431 LSB rms
+   * - ff_hot
+     - 92.0 / 162.3 uV
+     - 97.3 uV
+     - 14.3 uV
+     - 0.345 / 0.486 LSB rms
+
+The ramp's part is almost all the mirror's flicker noise. The LSB here is the ideal
+0.390625 mV.
 
 Model and full-code linearity
 -----------------------------
@@ -443,25 +535,25 @@ the same ramp_ctrl as the transistors.
      - 100.06
      - 25.73
      - 146.6
-     - 228.4
-     - 0.163
-     - 66, 130, 195
+     - 205.4
+     - 0.159
      - 66, 130, 194
+     - 65, 130, 194
    * - ss_cold
      - 100.05
      - 28.28
      - 103.2
-     - 273.4
-     - 0.199
-     - 73, 143, 214
-     - 72, 143, 214
+     - 177.7
+     - 0.195
+     - 71, 142, 213
+     - 71, 142, 213
    * - ff_hot
      - 100.08
      - 23.19
      - 132.0
-     - 179.1
-     - 0.152
-     - 59, 117, 175
+     - 240.2
+     - 0.162
+     - 60, 118, 176
      - 59, 117, 175
 
 `make linearity` sweeps every code transition of the model at each corner by bisection to
@@ -481,22 +573,22 @@ code to that of code 1023, and the first code's width is given on its own.
      - Missing codes
    * - tt
      - 0.001 LSB
-     - 0.004 LSB
-     - 2, 0.72 LSB
+     - 0.005 LSB
+     - 2, 0.94 LSB
      - 1
    * - ss_cold
      - 0.001 LSB
-     - 0.006 LSB
-     - 2, 0.27 LSB
-     - 1
+     - 0.005 LSB
+     - 1, 0.22 LSB
+     - none
    * - ff_hot
      - 0.001 LSB
      - 0.005 LSB
-     - 1, 0.21 LSB
-     - none
+     - 2, 0.60 LSB
+     - 1
 
 The model's ramp bends only through Rout, so its INL is the small bow that Rout gives, close
-to the sweep's resolution. The transistors' ramp INL, 0.13 to 0.21 LSB over the corners,
+to the sweep's resolution. The transistors' ramp INL, 0.06 to 0.13 LSB over the corners,
 also holds the comparator's load on the ramp and the reset switch, and the converter's INL
 under Converter linearity holds the hand-over charge and the delay's change with the input
 as well, none of which the model has. The model's DNL and INL come from the model runs named
@@ -568,7 +660,7 @@ ramp_ctrl_cp in Icarus.
      - buffer schematic, ramp_core and comparators extracted
    * - buffer phase margin with eight comparators on the bus
      - at least 60 deg
-     - 61.7 deg at ff_hot
+     - 63.8 deg at ff_hot
      - buffer_loop
      - as above
    * - bus settling after the ramp's reset
@@ -583,12 +675,12 @@ ramp_ctrl_cp in Icarus.
      - buffer schematic
    * - ramp_bus INL with seven comparators tripping
      - at most 0.5 LSB
-     - 0.365 LSB at ff_hot
+     - 0.200 LSB at ff_hot
      - cp_ramp
      - buffer schematic, ramp_core and comparators extracted
    * - largest difference of ramp_bus between tripping and quiet runs
      - at most 0.25 LSB
-     - 0.202 LSB at ff_hot
+     - 0.047 LSB at ss_cold
      - cp_ramp
      - as above
    * - code for 0.100 V
@@ -603,17 +695,17 @@ ramp_ctrl_cp in Icarus.
      - as above
    * - smallest of the six code steps, 0.125 to 0.275 V
      - at least 1 LSB
-     - 57 LSB at ff_hot
+     - 58 LSB at ff_hot
      - cp_spread
      - as above
    * - largest minus smallest code step
      - at most 2 LSB
-     - 1 LSB at every corner
+     - 1 LSB at tt and ss_cold
      - cp_spread
      - as above
    * - analog power per column, reference and buffer included
      - at most 2.5 uW at tt
-     - 2.30 uW
+     - 2.17 uW
      - cp_spread
      - as above
    * - code spread of eight equal inputs at 0.2 V
@@ -623,7 +715,7 @@ ramp_ctrl_cp in Icarus.
      - as above
    * - power-up time, with vbp_comp and ramp_bus
      - at most 100 us
-     - 55.1 us at ss_cold
+     - 54.8 us at ss_cold
      - startup_cp
      - buffer schematic, ramp_core and comparators extracted
    * - worst setup and hold slack of ramp_ctrl_cp, 5 % derate
@@ -637,10 +729,10 @@ designs that shrank it cost the bus's settling or its transfer error at ff_hot (
 notes, Column-parallel mode).
 
 Every column's offset is its comparator's plus the buffer's, which the eight columns share.
-At tt the random parts have sigmas of 0.79 mV and 0.67 mV (comparator_offset and
-buffer_offset), 1.04 mV or 2.7 LSB together, and the systematic part is the +1 code that the
+At tt the random parts have sigmas of 0.50 mV and 0.67 mV (comparator_offset and
+buffer_offset), 0.84 mV or 2.2 LSB together, and the systematic part is the +1 code that the
 0.125 V column reads above ideal in cp_spread. A column's untrimmed offset at tt therefore
-lies within about -7 and +9 LSB at 3 sigma, and the columns of one die differ by their
+lies within about -5.5 and +7.5 LSB at 3 sigma, and the columns of one die differ by their
 comparators' offsets alone. The mode's codes sit about one code below the single
 converter's, because the buffer's lag is 2.4 to 2.5 clocks against the 3 that ramp_ctrl_cp
 takes off.

@@ -141,11 +141,15 @@ conductance of M2 and M4 at o1. At 0.1 V and ff_hot the pair sat 10 mV above sat
 M2's gds was twelve times its value at 0.5 V, so the delay followed the input level. The
 bridge now sets o1's conductance. It is 1.0 MOhm at tt, 0.97 MOhm at ff_hot and 1.34 MOhm at
 ss_cold, against M2's gds of 25 to 250 nS over the input range at ff_hot, and the gain from
-inn to o1 is 10, 8.3 and 13 at tt, ff_hot and ss_cold (noise bench). Where o1 meets x1 the
+inn to o1 is 9.2, 7.6 and 12 at tt, ff_hot and ss_cold (noise bench). Where o1 meets x1 the
 bridge carries no current, so its own value and mismatch add no offset. The gain is taken
-after it, in M5 and M6, which still run only from the trip on. Before the trip M1 carries
-the tail and M4 holds o1 down against the bridge, so M5 is off and the second stage draws
-nothing.
+after it, in M5 and M6. Well before the trip M1 carries the tail and M4 holds o1 down
+against the bridge, so M5 is off and the second stage draws nothing. With the first stage's
+lower gain M5 starts to conduct a few microseconds before the trip, and with the old 12 tail
+units the comparator drew 1.514 uA averaged over the power bench's conversion against
+1.496 uA before (a copy of the power deck with a 0 V source in the comparator's supply, on
+the schematic). The tail therefore lost a unit, and the analog power over that conversion
+fell from 2.43 to 2.30 uW (power).
 
 The shorter pair needs a lower mirror Vgs. With the mirror at a W/L of 1 the pair keeps 20,
 60 and 84 mV above its Vdsat with both inputs at 0.1 V at ff_hot, tt and ss_cold, and the
@@ -158,12 +162,14 @@ gain, any mismatch of M5 to the mirror between corners shows as an input offset 
 that gain, so M5 takes a long channel like the mirror's stack at about half its W/L. Its
 width puts the offset near -0.1 mV at tt on the schematic, between -0.35 and +0.03 mV over
 the corners, which keeps the delay at ff_hot, where the comparator is slowest, clear of
-300 ns. The offset sigma at tt,
-from the kit's mismatch coefficients and the operating points, is 0.55 mV from the pair,
-0.30 mV from the mirror and 0.11 mV from M5 and M6 against the tail, referred through the
-first stage. The comparator_offset bench finds the static trip point of inp against inn at
-0.3 V by a .dc sweep in 10 uV steps, for each of 30 seeded mismatch samples at tt, with comp
-loaded by the kit buffer that it drives, and gives a sigma of 0.80 mV on the extraction.
+300 ns. The offset sigma at tt, from the kit's mismatch coefficients and the operating
+points, is 0.55 mV from the pair, 0.30 mV from the mirror and 0.11 mV from M5 and M6
+against the tail, referred through the first stage, 0.64 mV in all. The comparator_offset
+bench finds the static trip point of inp against inn at 0.3 V by a .dc sweep in 10 uV
+steps, for each of 30 seeded mismatch samples at tt, with comp loaded by the kit buffer that
+it drives. On the extraction it gives a sigma of 0.50 mV (-1.80 to +1.20 mV at 3 sigma).
+Thirty samples pin a sigma down only to about 13 %, and another seed gave 0.76 mV on the
+same cell with M5 at 3.9 um.
 
 M5's gate and the bridge set o1's pole, and the noise estimate integrates the first stage's
 noise up to it (Noise estimate). A first cut with a bridge of four 0.15/8 and M5 at 3/5 was
@@ -176,7 +182,8 @@ tail current hands over from M1 to M2 and M1's channel charge comes off the ramp
 every code trip late. ramp_inl holds the comparator's input at 0.55 V, so the start of that
 hand-over falls at the top of its window, and its figure includes it. A 64 um2 pair raised
 ramp_inl to 0.59 LSB at ff_hot, which is why the pair stays at 32 um2, and at 1 um the
-channel charge is a quarter of what the 16/2 pair carried.
+channel charge is a quarter of what the 16/2 pair carried. With the 32/1 pair ramp_inl fell
+from 0.155, 0.133 and 0.206 LSB to 0.075, 0.062 and 0.129 LSB at tt, ss_cold and ff_hot.
 
 The handover bench measures that charge on its own. It runs adc_core's ramp twice, once with
 the input at 0.175 V (code 192, where the offset budget is written) so that the comparator
@@ -209,7 +216,7 @@ bench runs in CI at every corner with our own rows converter_inl (at most 0.5 LS
 prints the model's codes at the same inputs beside the transistors', from the model bench's
 parameters of each corner.
 
-The table comes from CI's run. The lowest input in range is 0.105 V at every corner.
+The tables come from CI's run. The lowest input in range is 0.105 V at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -221,38 +228,38 @@ The table comes from CI's run. The lowest input in range is 0.105 V at every cor
      - Delay, 0.105 V to the top
      - Code saturates at
    * - tt
-     - 0.199 LSB at 0.2 V
-     - 0.193 LSB
-     - 0.008 LSB
-     - 204 to 227 ns
+     - 0.193 LSB at 0.2 V
+     - 0.186 LSB
+     - 0.009 LSB
+     - 202 to 225 ns
      - 0.497 V
    * - ss_cold
-     - 0.179 LSB at 0.2 V
-     - 0.176 LSB
-     - 0.011 LSB
-     - 185 to 213 ns
+     - 0.170 LSB at 0.2 V
+     - 0.170 LSB
+     - 0.014 LSB
+     - 173 to 203 ns
      - 0.461 V
    * - ff_hot
-     - 0.234 LSB at 0.2 V
-     - 0.198 LSB
-     - 0.036 LSB
-     - 227 to 251 ns
+     - 0.225 LSB at 0.2 V
+     - 0.191 LSB
+     - 0.034 LSB
+     - 234 to 259 ns
      - 0.540 V, extrapolated
 
 Before the rework the same bench gave 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot,
 with crossing parts of 0.33, 0.30 and 0.35 LSB and delay parts of 0.10, 0.05 and 0.32 LSB,
 and the delay reached 300.4 ns at 0.45 V at ss_cold. The bridge took the delay part down to
-0.04 LSB or less. At ff_hot the delay used to grow by 48 ns from 0.105 to 0.2 V, and it now
+0.034 LSB or less. At ff_hot the delay used to grow by 48 ns from 0.105 to 0.2 V, and it now
 grows by 9 ns there.
 
 The crossing part is a start effect. The ramp reaches 0.105 V 11 to 14 clocks after the
 release, before the pair's hand-over charge has built up on it, so that crossing comes early
 against the later ones, and the bow peaks at 0.2 V. The 1 um pair carries a quarter of the
-16/2 pair's channel charge, which took the crossing part from 0.30 to 0.35 LSB down to 0.18
-to 0.20 LSB. What is left is mostly M1's depletion and overlap charge, which scales with the
+16/2 pair's channel charge, which took the crossing part from 0.30 to 0.35 LSB down to 0.17
+to 0.19 LSB. What is left is mostly M1's depletion and overlap charge, which scales with the
 gate area that the offset needs. Gate tunnelling adds less than 0.01 LSB (handover bench).
 
-The delay still spreads by 22 to 28 ns over the range, against a design goal of 10 ns. The
+The delay still spreads by 23 to 29 ns over the range, against a design goal of 10 ns. The
 tail's current falls as its Vsd shrinks with the input level, so the trip point drifts by
 about 0.1 mV from 0.105 to 0.5 V (comparator alone on an ideal ramp, a scratch run on the
 schematic). That drift is almost a straight line in the input, which the end-point line
@@ -302,23 +309,23 @@ LSB rms at every corner.
      - Sum, mid / full
    * - tt
      - 91.9 / 163.7 uV
-     - 81.9 uV
+     - 83.3 uV
      - 12.7 uV
-     - 0.317 / 0.470 LSB
+     - 0.319 / 0.471 LSB
    * - ss_cold
      - 92.3 / 152.9 uV
-     - 68.4 uV
+     - 69.5 uV
      - 11.6 uV
-     - 0.296 / 0.430 LSB
+     - 0.297 / 0.431 LSB
    * - ff_hot
      - 92.0 / 162.3 uV
-     - 95.3 uV
+     - 97.3 uV
      - 14.3 uV
-     - 0.342 / 0.483 LSB
+     - 0.345 / 0.486 LSB
 
 The ramp's part is almost all the mirror's flicker noise (4.1 pA/rtHz at 10 Hz against 0.25
-pA/rtHz white at tt). The comparator's input noise is 51 to 63 nV/rtHz white with a 1/f corner
-near 12 kHz. Before the rework its part was 62, 57 and 72 uV, since its o1 integrated over a
+pA/rtHz white at tt). The comparator's input noise is 53 to 66 nV/rtHz white with a 1/f corner
+of 10 to 12 kHz. Before the rework its part was 62, 57 and 72 uV, since its o1 integrated over a
 narrower band, and the sum was 0.45, 0.42 and 0.46 LSB. A larger mirror in ramp_core would
 halve the ramp's part with four times its gate area, and that is the next lever.
 

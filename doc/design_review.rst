@@ -90,7 +90,8 @@ whether it comes from the schematic or the extracted core.
        took 20 min 6 s. With the drawn comparator and adc_core it took 25 min 26 s once and
        38 min 3 s in a later run, as two faults reran whole-circuit transients at
        three corners one after another. With those faults aimed at short runs it took
-       14 min 14 s, and with the column-parallel mode 37 min 32 s (R20).
+       14 min 14 s, with the column-parallel mode 37 min 32 s (R20), and with the
+       converter's transfer and noise benches 35 min 29 s (R25).
    * - S1
      - high
      - No assembled core is drawn, so the two rows held on the extracted core could pass
@@ -213,7 +214,7 @@ whether it comes from the schematic or the extracted core.
      - transfer at every corner in CI, our own rows converter_inl and
        comparator_delay_max (R22).
      - 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot before the comparator's rework,
-       and 0.199, 0.179 and 0.234 LSB after it (adc_core's extraction).
+       and 0.193, 0.170 and 0.225 LSB after it (adc_core's extraction).
    * - S4
      - medium
      - The pair's hand-over charge was an estimate of about 0.4 LSB in the offset table.
@@ -221,7 +222,7 @@ whether it comes from the schematic or the extracted core.
        with it never tripping, and prints the shift between them.
      - handover at every corner, our own row handover_shift at 0.5 LSB.
      - 0.442, 0.418 and 0.453 LSB at tt, ss_cold and ff_hot before the comparator's rework,
-       and 0.338, 0.309 and 0.372 LSB after it (adc_core's extraction).
+       and 0.331, 0.301 and 0.366 LSB after it (adc_core's extraction).
    * - S5
      - medium
      - vg, bias_gen, vb2 and M2r's drain close a loop, yet the plan said that no start-up
@@ -305,8 +306,8 @@ whether it comes from the schematic or the extracted core.
      - transfer at every corner, our own rows converter_inl at 0.5 LSB (goal 0.25 LSB) and
        comparator_delay_max at 300 ns, with the delay's spread and the crossing and delay
        parts printed. The fault bridge_gates_on_vssa.
-     - INL 0.199, 0.179 and 0.234 LSB at tt, ss_cold and ff_hot, delay parts 0.008, 0.011
-       and 0.036 LSB, largest delay 227, 213 and 251 ns, spread 22, 28 and 24 ns against
+     - INL 0.193, 0.170 and 0.225 LSB at tt, ss_cold and ff_hot, delay parts 0.009, 0.014
+       and 0.034 LSB, largest delay 225, 203 and 259 ns, spread 23, 29 and 25 ns against
        the 10 ns goal (adc_core's extraction).
    * - R23
      - high
@@ -327,13 +328,14 @@ whether it comes from the schematic or the extracted core.
      - handover at every corner, with tunnelling_lsb printed beside handover_shift.
      - Tunnelling part below 0.01 LSB at every corner. The 0.7 nA out of vin at the
        crossing is the pair's displacement current, and its gate leakage is about 1 pA.
-       The crossing part of the INL fell from 0.30 to 0.35 LSB to 0.18 to 0.20 LSB.
+       The crossing part of the INL fell from 0.30 to 0.35 LSB to 0.17 to 0.19 LSB.
    * - R25
      - not shown
      - The transfer deck was estimated at 20 to 50 minutes a corner.
      - None needed.
      - CI's wall time.
-     - The deck runs in about 40 s of CPU a corner.
+     - The deck runs in about 40 s of CPU a corner, and a clean clone's .ci/run took
+       35 min 29 s of wall time with it.
    * - R26
      - medium
      - A gain stage that runs all the time would add about 0.45 uW a column and fail the
@@ -342,8 +344,10 @@ whether it comes from the schematic or the extracted core.
        bridge draws no supply current. The offset row and the mode's power were checked
        with the chosen topology before it was drawn.
      - comparator_offset at tt, power at tt, cp_spread's power per column at tt.
-     - Offset within -2.67 to +2.12 mV at 3 sigma (comparator extracted). Power and
-       power per column as in the README's results.
+     - Offset within -1.80 to +1.20 mV at 3 sigma (comparator extracted). With 12 tail
+       units the comparator drew 18 nA more than before over the power bench's conversion,
+       so the tail went to 11 units. Power 2.30 uW against 2.43 uW, and 2.17 uW a column
+       in the mode against 2.30 uW.
    * - R27
      - high
      - The converter had no noise figure, and a reworked comparator with a wider first
@@ -353,6 +357,6 @@ whether it comes from the schematic or the extracted core.
        100 MHz, and a row holds the full-scale sum. The bridge and M5 are sized so that
        the comparator's part stays under 100 uV.
      - noise at every corner, our own row converter_noise at 0.5 LSB rms.
-     - 0.470, 0.430 and 0.483 LSB rms at full scale at tt, ss_cold and ff_hot, 0.317, 0.296
-       and 0.342 LSB at mid-scale (adc_core's extraction). A first cut of the rework read
+     - 0.471, 0.431 and 0.486 LSB rms at full scale at tt, ss_cold and ff_hot, 0.319, 0.297
+       and 0.345 LSB at mid-scale (adc_core's extraction). A first cut of the rework read
        0.506 and 0.528 LSB at tt and ff_hot.

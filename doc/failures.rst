@@ -439,8 +439,8 @@ Noise estimate over its row
 The first drawn cut had a bridge of four 0.15/8 and M5 at 3/5, and the noise bench read 0.506
 and 0.528 LSB rms at tt and ff_hot on its extraction, against our own row of 0.5 LSB. The
 faster first stage integrates its noise up to a higher pole at o1, and the comparator's part
-rose from 62 to 110 uV at tt. Four 0.15/10 and M5 at 3.65/7 lower that pole, and the part is
-82 and 95 uV at tt and ff_hot, at about 45 ns more delay.
+rose from 62 to 110 uV at tt. Four 0.15/10 and M5 at 3.96/7 lower that pole, and the part is
+83 and 97 uV at tt and ff_hot in CI's run, at about 45 ns more delay.
 
 Tail fault with no figure
 -------------------------
@@ -449,3 +449,13 @@ With the tail at one unit the reworked comparator no longer trips within the del
 run, and the deck stopped with an error, which signoff does not count as a catch. The deck
 now reads comp's peak after the crossing first, and a comparator that never rises reads as
 the rest of the run after the crossing, a figure that fails the 300 ns row.
+
+Comparator drawing more than before
+-----------------------------------
+
+With 12 tail units the reworked comparator drew 1.514 uA averaged over the power bench's
+conversion at tt, against 1.496 uA for the mirror-loaded one (a copy of the power deck with a
+0 V source in the comparator's supply, on the schematic). The first stage's lower gain lets
+M5 conduct for a few microseconds before the trip. M6 at 2 units in place of 3 saved only 4 nA
+of the 18, so the tail went to 11 units, and the analog power over that conversion is 2.30 uW against
+2.43 uW before.
