@@ -256,15 +256,17 @@ The crossing part is a start effect. The ramp reaches 0.105 V 11 to 14 clocks af
 release, before the pair's hand-over charge has built up on it, so that crossing comes early
 against the later ones, and the bow peaks at 0.2 V. The 1 um pair carries a quarter of the
 16/2 pair's channel charge, which took the crossing part from 0.30 to 0.35 LSB down to 0.17
-to 0.19 LSB. What is left is mostly M1's depletion and overlap charge, which scales with the
-gate area that the offset needs. Gate tunnelling adds less than 0.01 LSB (handover bench).
+to 0.19 LSB. What is left did not follow the channel length, and we take it for M1's
+depletion and overlap charge, which scale with the gate area that the offset needs. Gate tunnelling adds less than 0.01 LSB (handover bench).
 
 The delay still spreads by 23 to 29 ns over the range, against a design goal of 10 ns. The
 tail's current falls as its Vsd shrinks with the input level, so the trip point drifts by
 about 0.1 mV from 0.105 to 0.5 V (comparator alone on an ideal ramp, a scratch run on the
 schematic). That drift is almost a straight line in the input, which the end-point line
-removes, so it costs the INL less than 0.04 LSB. A longer tail would shrink it, at the cost
-of the headroom that the tail keeps at 0.5 V at ss_cold.
+removes, so it costs the INL less than 0.04 LSB. A longer tail would shrink it. In the same
+scratch run a tail of stacked pairs of units cut the drift about three times, but M6 would
+then have to be built the same way to keep its ratio to the tail over the corners, and the
+tail's area would double. We left that for a later revision.
 
 The model takes one td at each corner and no hand-over, so its codes miss both effects. A
 delay table over the input and a crossing lag from block runs come with the mode's model.
