@@ -434,8 +434,8 @@ end-point line takes out. The code saturates below 0.5 V at tt and ss_cold. At s
 capacitor at its slow corner is 1.1 times nominal, and at tt the ramp's step is 0.4 % below
 the ideal LSB and the comparator's delay adds about 2 codes.
 
-vin draws a current into the pair's gates while the ramp passes it, the displacement
-current of their capacitance, since their gate leakage is only about 1 pA. The source's
+While the ramp passes the input, a current flows out of vin through the pair's gate
+capacitance. It is displacement current, since the gates leak only about 1 pA. The source's
 resistance turns it into an error at the trip.
 
 .. list-table::
