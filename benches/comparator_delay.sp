@@ -26,85 +26,51 @@ save v(xcore.ramp) v(vin) v(comp) v(vdda)
 * the vector as it was. A comparator that never trips reads as the rest of the run after the
 * crossing, a lower bound that fails the row, since a stalled trip has to show as a figure.
 
-* vin = 0.125 V
-tran 5n 14u 0 10n
-let half = v(vdda)[0] / 2
-let t_cross = -1
-let t_trip = -1
-let high_after_trip = -100
-let comp_peak = -100
-meas tran t_cross when v(xcore.ramp)=v(vin) td=3.2u cross=1 > /dev/null
-if t_cross < 0
-  echo Error: the ramp does not cross vin = 0.125 V
-  quit 1
-end
-meas tran comp_peak max v(comp) from=$&t_cross to=14u > /dev/null
-if comp_peak < -99
-  echo Error: comp could not be read after the crossing at vin = 0.125 V
-  quit 1
-end
-if comp_peak < half
-  let delay = (14u - t_cross) * 1e9
-else
-  meas tran t_trip when v(comp)=half rise=1 > /dev/null
-  if t_trip < 0
-    echo Error: comp rises but its trip could not be read at vin = 0.125 V
+* One transient an input, the first 14 us long and the second 28 us, so that each ends well
+* after its trip
+foreach name 0125 0175
+  let input = $name / 1000
+  alterparam vin=$&input
+  reset
+  let stop = 14u + (input - 0.125) * 280u
+  tran 5n $&stop 0 10n
+  let half = v(vdda)[0] / 2
+  let t_cross = -1
+  let t_trip = -1
+  let high_after_trip = -100
+  let comp_peak = -100
+  meas tran t_cross when v(xcore.ramp)=v(vin) td=3.2u cross=1 > /dev/null
+  if t_cross < 0
+    echo Error: the ramp does not cross vin = $&input V
     quit 1
   end
-  let t_settled = t_trip + 0.2u
-  meas tran high_after_trip min v(comp) from=$&t_settled to=14u > /dev/null
-  if high_after_trip < -99
-    echo Error: comp could not be read after its trip at vin = 0.125 V
+  meas tran comp_peak max v(comp) from=$&t_cross to=$&stop > /dev/null
+  if comp_peak < -99
+    echo Error: comp could not be read after the crossing at vin = $&input V
     quit 1
   end
-  if high_after_trip < half
-    echo Error: comp falls back below vdd/2 after its trip at vin = 0.125 V
-    quit 1
+  if comp_peak < half
+    let delay = (stop - t_cross) * 1e9
+  else
+    meas tran t_trip when v(comp)=half rise=1 > /dev/null
+    if t_trip < 0
+      echo Error: comp rises but its trip could not be read at vin = $&input V
+      quit 1
+    end
+    let t_settled = t_trip + 0.2u
+    meas tran high_after_trip min v(comp) from=$&t_settled to=$&stop > /dev/null
+    if high_after_trip < -99
+      echo Error: comp could not be read after its trip at vin = $&input V
+      quit 1
+    end
+    if high_after_trip < half
+      echo Error: comp falls back below vdd/2 after its trip at vin = $&input V
+      quit 1
+    end
+    let delay = (t_trip - t_cross) * 1e9
   end
-  let delay = (t_trip - t_cross) * 1e9
+  set delay_$name = $&delay
 end
-set delay_0125 = $&delay
-
-* vin = 0.175 V
-alterparam vin=0.175
-reset
-tran 5n 28u 0 10n
-let half = v(vdda)[0] / 2
-let t_cross = -1
-let t_trip = -1
-let high_after_trip = -100
-let comp_peak = -100
-meas tran t_cross when v(xcore.ramp)=v(vin) td=3.2u cross=1 > /dev/null
-if t_cross < 0
-  echo Error: the ramp does not cross vin = 0.175 V
-  quit 1
-end
-meas tran comp_peak max v(comp) from=$&t_cross to=28u > /dev/null
-if comp_peak < -99
-  echo Error: comp could not be read after the crossing at vin = 0.175 V
-  quit 1
-end
-if comp_peak < half
-  let delay = (28u - t_cross) * 1e9
-else
-  meas tran t_trip when v(comp)=half rise=1 > /dev/null
-  if t_trip < 0
-    echo Error: comp rises but its trip could not be read at vin = 0.175 V
-    quit 1
-  end
-  let t_settled = t_trip + 0.2u
-  meas tran high_after_trip min v(comp) from=$&t_settled to=28u > /dev/null
-  if high_after_trip < -99
-    echo Error: comp could not be read after its trip at vin = 0.175 V
-    quit 1
-  end
-  if high_after_trip < half
-    echo Error: comp falls back below vdd/2 after its trip at vin = 0.175 V
-    quit 1
-  end
-  let delay = (t_trip - t_cross) * 1e9
-end
-set delay_0175 = $&delay
 
 echo delay_0125_ns = $delay_0125
 echo delay_0175_ns = $delay_0175

@@ -30,8 +30,8 @@ save v(rst_ramp) v(comp) v(vdda) v(xcore.ramp) v(vin_pin) i(vpin)
 * as the logic stores it. The ramp's own crossing of the input splits the code into the ramp's
 * part and the comparator's delay. vin's current into the pin is averaged over the microsecond
 * before the crossing, or from the release where the crossing comes sooner, and its largest
-* excursion is taken from the crossing to 1 us after the trip. Every result starts out of its range, since a
-* failed measure keeps it.
+* excursion is taken from the crossing to 1 us after the trip. Every result starts out of its
+* range, since a failed measure keeps it.
 foreach name 0100 0105 0125 0150 0200 0250 0300 0350 0400 0450 0500
   let input = $name / 1000
   alterparam vin=$&input

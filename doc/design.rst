@@ -213,8 +213,8 @@ them, the same INL of the crossing codes alone and of the delays alone, the dela
 value and spread over those inputs, and vin's current before and through the trip. The
 bench runs in CI at every corner with our own rows converter_inl (at most 0.5 LSB, with
 0.25 LSB as the design goal) and comparator_delay_max (at most 300 ns). `make transfer`
-prints the model's codes at the same inputs beside the transistors', from the model bench's
-parameters of each corner.
+reads the transfer runs of a signoff run's folder and prints the model's codes at the same
+inputs beside the transistors', from the same folder's model parameters of each corner.
 
 The tables come from CI's run. The lowest input in range is 0.105 V at every corner.
 

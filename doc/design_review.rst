@@ -208,9 +208,9 @@ whether it comes from the schematic or the extracted core.
        landed design at ss_cold showed the ramp falling 0.43 LSB behind its line by the
        crossing of 0.45 V and the delay growing from 246 to 270 ns between 0.125 and
        0.45 V, so the converter's INL was shown by no figure.
-     - `make transfer` converts 0.1 to 0.5 V at each corner on transistors, takes the trip
-       after release in clocks as an analog code, and gives its INL and the input at which
-       the code saturates.
+     - The transfer bench converts 0.1 to 0.5 V at each corner on transistors, takes the
+       trip after release in clocks as an analog code, and gives its INL and the input at
+       which the code saturates.
      - transfer at every corner in CI, our own rows converter_inl and
        comparator_delay_max (R22).
      - 0.43, 0.35 and 0.67 LSB at tt, ss_cold and ff_hot before the comparator's rework,

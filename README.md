@@ -199,8 +199,8 @@ They take about 25 minutes, and their results are kept in the design notes:
     make crossings
 
 The converter's transfer at eleven inputs from 0.1 to 0.5 V runs in CI with its rows.
-`make transfer` runs it again at each corner and prints the model's codes beside the
-transistors', with the model's parameters from a run folder in the same way:
+`make transfer` prints each corner's transistor codes from a run folder with the model's
+codes beside them, from the same folder's model runs:
 
     make transfer MODEL_RUN=build/signoff/sialia_ramp/spec
 
