@@ -34,7 +34,8 @@ save xcore.ramp vin_pin comp vdda i(vpin)
 * the pair's part: the tripping and the quiet run lose the other devices' gate current alike,
 * and the shift is their difference.
 listing r > pmos_listing.txt
-set pmos_models = ( `tclsh $ROOT/benches/pmos_models.tcl pmos_listing.txt` )
+* setcs keeps the case of the command line, which set folds to lower case, path and all.
+setcs pmos_models = ( `tclsh $ROOT/benches/pmos_models.tcl pmos_listing.txt` )
 if $#pmos_models = 0
   echo Error: the expanded netlist holds no PMOS model of the kit
   quit 1

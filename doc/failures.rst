@@ -459,3 +459,13 @@ conversion at tt, against 1.496 uA for the mirror-loaded one (a copy of the powe
 M5 conduct for a few microseconds before the trip. M6 at 2 units in place of 3 saved only 4 nA
 of the 18, so the tail went to 11 units, and the analog power over that conversion is 2.30 uW against
 2.43 uW before.
+
+Handover bench lost in a mixed-case folder
+------------------------------------------
+
+A clean clone under a temporary folder with capitals in its name stopped the handover bench
+with no figure. ngspice's set folds its whole line to lower case, so the backquoted command
+that lists the PMOS models looked for benches/pmos_models.tcl under a folder that does not
+exist, no model got SWIGATE off, and the deck's own check of the resting current refused the
+run. The deck now uses setcs, which keeps the case. The first CI run had passed only because
+its folder's name was in lower case.
