@@ -91,7 +91,7 @@ whether it comes from the schematic or the extracted core.
        38 min 3 s in a later run, as two faults reran whole-circuit transients at
        three corners one after another. With those faults aimed at short runs it took
        14 min 14 s, with the column-parallel mode 37 min 32 s (R20), and with the
-       converter's transfer and noise benches 35 min 29 s (R25).
+       converter's transfer and noise benches 40 min 17 s (R25).
    * - S1
      - high
      - No assembled core is drawn, so the two rows held on the extracted core could pass
@@ -335,7 +335,7 @@ whether it comes from the schematic or the extracted core.
      - None needed.
      - CI's wall time.
      - The deck runs in about 40 s of CPU a corner, and a clean clone's .ci/run took
-       35 min 29 s of wall time with it.
+       40 min 17 s of wall time with it.
    * - R26
      - medium
      - A gain stage that runs all the time would add about 0.45 uW a column and fail the
