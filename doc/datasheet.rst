@@ -40,7 +40,8 @@ Pins
    * - iref
      - input
      - vdda
-     - reference current, 100 nA drawn out of the pin to ground, which the ramp mirrors
+     - reference current, 100 nA drawn out of the pin to ground, which the ramp mirrors.
+       The pin is the mirror's gate and takes no decoupling capacitor.
    * - vin
      - input
      - vdda
@@ -88,11 +89,13 @@ Operating conditions
    * - start level vstart
      - 0.1 V, through 1 kOhm with 10 pF at the pin
    * - reference iref
-     - 100 nA
+     - 100 nA, from a sink with 10 GOhm and no capacitor in the benches
    * - clock
      - 10 MHz, 1 ns edges from 50 Ohm in the benches
    * - power-up
-     - the first conversion starts at least 10 us after vdda reaches 90 %
+     - the first conversion starts at least 10 us after vdda reaches 90 %, with no
+       capacitor on iref. A capacitor there slows the reference loop's power-up, and the
+       first conversion then reads low.
 
 The corners are tt (1.2 V, 27 C, typical passives), ss_cold (1.08 V, 0 C, slow devices,
 passives at their worst case) and ff_hot (1.32 V, 70 C, fast devices, passives at their
@@ -635,9 +638,9 @@ these pins differ.
      - high from the end of a conversion of all eight columns until the next one begins
 
 vbp_comp carries one 1.2 pF capacitor for each comparator, eight in the mode, and reaches
-its level from the supply through its 100 nA diode current. The first conversion therefore
-starts at least 60 us after vdda reaches 90 %, the startup_cp bench's longest
-power-up at any corner rounded up.
+its level from the supply through its 100 nA diode current. With no capacitor on iref, the
+first conversion therefore starts at least 60 us after vdda reaches 90 %, the startup_cp
+bench's longest power-up at any corner rounded up.
 
 The mode's rows are our own and held by `signoff run` of signoff/sialia_ramp.toml in the
 same CI run as the rows above. ramp_buffer is not drawn and runs as its schematic.

@@ -233,6 +233,13 @@ whether it comes from the schematic or the extracted core.
        startup_operating_point at 0.1 %.
      - Settling in 5.63, 6.19 and 5.07 us at tt, ss_cold and ff_hot, and the three starts
        within 3e-5 % of each other in current (ramp_core's and the comparator's extractions).
+   * - S6
+     - medium
+     - With 10 pF on iref, the first code 10 us after power-up was 165 at tt, against 184
+       to 200.
+     - The datasheet says iref takes no capacitor.
+     - Scratch converter run, adc_core extracted.
+     - 1 pF reads settled at every corner.
    * - R17
      - high
      - The buffer was to hold a DC loop gain of 80 dB over 0.1 to 0.55 V. With the bus at
