@@ -175,7 +175,7 @@ signoff/ramp_core.toml and signoff/adc_core.toml ended SIGNOFF PASS, and that of
 signoff/sialia_ramp.toml ended SIGNOFF OPEN, with the buffer's offset as its one open row,
 which stands in signoff/pending. That is over the 30 minutes that we aim at, and the mode's
 whole-circuit decks take the time. The spec check took 30.8 min of wall time, where one
-cp_spread deck alone takes about 16.6 min of one thread at ss_cold, and the eight planted
+cp_spread deck alone takes about 37.4 min of one thread at ss_cold, and the eight planted
 faults took 8.9 min. The transfer and noise decks cost about 40 s and 4 s of CPU a
 corner.
 
