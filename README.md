@@ -170,13 +170,13 @@ runs:
 The test builds the netlists, the logic and the layout from source, runs the tcltest cases
 and our own layout rule check on the GDS of ramp_core, the comparator and adc_core, then
 `signoff run` of signoff/ramp_core.toml, signoff/adc_core.toml and signoff/sialia_ramp.toml,
-whole. A clean clone's .ci/run with an empty HOME took 40 min 17 s on 8 cores. The runs of
+whole. A clean clone's .ci/run with an empty HOME took 65 min 36 s on 8 cores. The runs of
 signoff/ramp_core.toml and signoff/adc_core.toml ended SIGNOFF PASS, and that of
 signoff/sialia_ramp.toml ended SIGNOFF OPEN, with the buffer's offset as its one open row,
 which stands in signoff/pending. That is over the 30 minutes that we aim at, and the mode's
-whole-circuit decks take the time. The spec check took 30.8 min of wall time, where one
+whole-circuit decks take the time. The spec check took 52.1 min of wall time, where one
 cp_spread deck alone takes about 37.4 min of one thread at ss_cold, and the eight planted
-faults took 8.9 min. The transfer and noise decks cost about 40 s and 4 s of CPU a
+faults took 12.8 min. The transfer and noise decks cost about 40 s and 4 s of CPU a
 corner.
 
 Each bench alone at the typical corner, through `signoff sim`, is a make target of its own
