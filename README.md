@@ -176,8 +176,8 @@ signoff/sialia_ramp.toml ended SIGNOFF OPEN, with the buffer's offset as its one
 which stands in signoff/pending. That is over the 30 minutes that we aim at, and the mode's
 whole-circuit decks take the time. The spec check took 52.1 min of wall time, where one
 cp_spread deck alone takes about 37.4 min of one thread at ss_cold, and the eight planted
-faults took 12.8 min. The transfer and noise decks cost about 40 s and 4 s of CPU a
-corner.
+faults took 12.8 min. The transfer deck took 72 s of CPU at tt in a `signoff sim` on the
+same machine, and the noise deck about 4 s a corner on an earlier, faster one.
 
 Each bench alone at the typical corner, through `signoff sim`, is a make target of its own
 name (`make rout`, `make ramp_inl`, `make conversion`, `make handover`, `make noise`,
