@@ -476,8 +476,6 @@ Column-parallel decks past their minutes
 A clean clone's .ci/run ended SIGNOFF FAIL with no figure from cp_spread at ss_cold and from
 cp_equal at tt and ss_cold, since ngspice had not finished within the 35 and 20 minutes that
 signoff/sialia_ramp.toml gave those decks. The minutes had been set at twice the runs timed
-before the comparator's rework, on a machine where the transfer deck took about 40 s of CPU a
-corner. On the machine of the failing run it takes 72 s at tt, and alone on one thread
-cp_spread took 37.4 min at ss_cold and cp_equal 20.6 and 21.4 min at tt and ss_cold. The two
-decks now get about twice those times, and cp_ramp about twice its 21.9 min at ss_cold in the
-failing run.
+before the comparator's rework, on a faster machine. We timed the mode's three decks again on
+the machine of the failing run and set their minutes at twice those times, which stand beside
+them in signoff/sialia_ramp.toml.

@@ -174,10 +174,9 @@ whole. A clean clone's .ci/run with an empty HOME took 65 min 36 s on 8 cores. T
 signoff/ramp_core.toml and signoff/adc_core.toml ended SIGNOFF PASS, and that of
 signoff/sialia_ramp.toml ended SIGNOFF OPEN, with the buffer's offset as its one open row,
 which stands in signoff/pending. That is over the 30 minutes that we aim at, and the mode's
-whole-circuit decks take the time. The spec check took 52.1 min of wall time, where one
-cp_spread deck alone takes about 37.4 min of one thread at ss_cold, and the eight planted
-faults took 12.8 min. The transfer deck took 72 s of CPU at tt in a `signoff sim` on the
-same machine, and the noise deck about 4 s a corner on an earlier, faster one.
+whole-circuit decks take the time. The spec check took 52.1 min of wall time and the eight
+planted faults 12.8 min. signoff/sialia_ramp.toml gives the mode's deck times beside their
+minutes.
 
 Each bench alone at the typical corner, through `signoff sim`, is a make target of its own
 name (`make rout`, `make ramp_inl`, `make conversion`, `make handover`, `make noise`,
